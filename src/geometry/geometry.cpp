@@ -1,0 +1,206 @@
+#include "geometry.h"
+
+#include <algorithm>
+#include <boost/polygon/polygon.hpp>
+#include <cmath>
+#include <limits>
+
+namespace gtl = boost::polygon;
+
+namespace geo {
+
+Coord snap_check(Coord value, const char* what) {
+  if (value % kGrid != 0) {
+    throw GridError(std::string(what) + " " + std::to_string(value) + " nm is off the 5 nm grid");
+  }
+  return value;
+}
+
+Rect::Rect(Coord left, Coord bottom, Coord right, Coord top)
+    : x0(std::min(left, right)), y0(std::min(bottom, top)), x1(std::max(left, right)),
+      y1(std::max(bottom, top)) {}
+
+bool Rect::overlaps(const Rect& other) const {
+  return x0 < other.x1 && other.x0 < x1 && y0 < other.y1 && other.y0 < y1;
+}
+
+bool Rect::contains(const Rect& other) const {
+  return x0 <= other.x0 && y0 <= other.y0 && other.x1 <= x1 && other.y1 <= y1;
+}
+
+Rect Rect::united(const Rect& other) const {
+  if (empty()) return other;
+  if (other.empty()) return *this;
+  return Rect(std::min(x0, other.x0), std::min(y0, other.y0), std::max(x1, other.x1),
+              std::max(y1, other.y1));
+}
+
+Coord gap(const Rect& a, const Rect& b) {
+  Coord dx = std::max<Coord>(0, std::max(a.x0 - b.x1, b.x0 - a.x1));
+  Coord dy = std::max<Coord>(0, std::max(a.y0 - b.y1, b.y0 - a.y1));
+  if (dx == 0) return dy;
+  if (dy == 0) return dx;
+  // corner to corner, as the deck measures it
+  double d = std::sqrt(double(dx) * dx + double(dy) * dy);
+  return Coord(std::ceil(d));
+}
+
+Point Transform::apply(const Point& p) const {
+  Point q = p;
+  if (mirror_x) q.y = -q.y;
+  switch (((rotation % 360) + 360) % 360) {
+    case 0: break;
+    case 90: q = Point{-q.y, q.x}; break;
+    case 180: q = Point{-q.x, -q.y}; break;
+    case 270: q = Point{q.y, -q.x}; break;
+    default: throw std::invalid_argument("rotation must be a multiple of 90 degrees");
+  }
+  return Point{q.x + offset.x, q.y + offset.y};
+}
+
+Rect Transform::apply(const Rect& r) const {
+  Point a = apply(Point{r.x0, r.y0});
+  Point b = apply(Point{r.x1, r.y1});
+  return Rect(a.x, a.y, b.x, b.y);
+}
+
+Cell::Cell(std::string name) : name_(std::move(name)) {
+  if (name_.empty()) throw std::invalid_argument("a cell needs a name");
+}
+
+static void check_point(const Point& p) {
+  snap_check(p.x, "x");
+  snap_check(p.y, "y");
+}
+
+void Cell::add_rect(Layer layer, const Rect& rect) {
+  check_point(Point{rect.x0, rect.y0});
+  check_point(Point{rect.x1, rect.y1});
+  if (rect.empty()) throw std::invalid_argument("empty rectangle in " + name_);
+  rects_.push_back(Shape{layer, rect});
+}
+
+void Cell::add_polygon(Layer layer, const std::vector<Point>& points) {
+  if (points.size() < 3) throw std::invalid_argument("a polygon needs three points");
+  for (const auto& p : points) check_point(p);
+  polygons_.push_back(Polygon{layer, points});
+}
+
+void Cell::add_path(Layer layer, Coord width, const std::vector<Point>& points) {
+  if (points.size() < 2) throw std::invalid_argument("a path needs two points");
+  snap_check(width, "path width");
+  // half the width must land on the grid too, or the outline leaves it
+  if ((width / 2) % kGrid != 0 || width % 2 != 0) {
+    throw GridError("path width " + std::to_string(width) + " nm puts its edges off the grid");
+  }
+  for (const auto& p : points) check_point(p);
+  paths_.push_back(Path{layer, width, points});
+}
+
+void Cell::add_label(Layer layer, Point at, const std::string& text) {
+  check_point(at);
+  if (text.empty()) throw std::invalid_argument("empty label");
+  labels_.push_back(Label{layer, at, text});
+}
+
+void Cell::add_instance(const std::string& cell, const Transform& transform) {
+  check_point(transform.offset);
+  if (transform.rotation % 90 != 0) throw std::invalid_argument("rotation must be a multiple of 90");
+  instances_.push_back(Instance{cell, transform});
+}
+
+std::vector<Rect> Cell::rects_on(Layer layer) const {
+  std::vector<Rect> out;
+  for (const auto& s : rects_) {
+    if (s.layer == layer) out.push_back(s.rect);
+  }
+  return out;
+}
+
+Rect Cell::bbox() const {
+  Rect box;
+  for (const auto& s : rects_) box = box.united(s.rect);
+  for (const auto& p : polygons_) {
+    for (const auto& q : p.points) box = box.united(Rect(q.x, q.y, q.x, q.y).grown(0));
+  }
+  return box;
+}
+
+Library::Library(std::string name) : name_(std::move(name)) {}
+
+Cell& Library::add_cell(const std::string& name) {
+  if (find(name)) throw std::invalid_argument("cell " + name + " exists");
+  cells_.push_back(std::make_unique<Cell>(name));
+  return *cells_.back();
+}
+
+Cell* Library::find(const std::string& name) {
+  for (auto& c : cells_) {
+    if (c->name() == name) return c.get();
+  }
+  return nullptr;
+}
+
+using Set = gtl::polygon_90_set_data<Coord>;
+
+static Set to_set(const std::vector<Rect>& rects) {
+  Set set;
+  for (const auto& r : rects) {
+    if (!r.empty()) set.insert(gtl::rectangle_data<Coord>(r.x0, r.y0, r.x1, r.y1));
+  }
+  return set;
+}
+
+std::vector<std::vector<Point>> merge(const std::vector<Rect>& rects) {
+  Set set = to_set(rects);
+  std::vector<gtl::polygon_90_with_holes_data<Coord>> polys;
+  set.get(polys);
+  std::vector<std::vector<Point>> out;
+  for (const auto& poly : polys) {
+    std::vector<Point> outline;
+    for (auto it = gtl::begin_points(poly); it != gtl::end_points(poly); ++it) {
+      outline.push_back(Point{gtl::x(*it), gtl::y(*it)});
+    }
+    out.push_back(outline);
+  }
+  return out;
+}
+
+std::vector<Rect> merge_to_rects(const std::vector<Rect>& rects) {
+  Set set = to_set(rects);
+  std::vector<gtl::rectangle_data<Coord>> slabs;
+  set.get_rectangles(slabs);
+  std::vector<Rect> out;
+  for (const auto& s : slabs) {
+    out.emplace_back(gtl::xl(s), gtl::yl(s), gtl::xh(s), gtl::yh(s));
+  }
+  return out;
+}
+
+Coord least_spacing(const std::vector<Rect>& rects) {
+  Set set = to_set(rects);
+  std::vector<gtl::polygon_90_with_holes_data<Coord>> polys;
+  set.get(polys);
+  if (polys.size() < 2) return -1;
+  std::vector<std::vector<Rect>> regions;
+  for (const auto& poly : polys) {
+    Set one;
+    one.insert(poly);
+    std::vector<gtl::rectangle_data<Coord>> slabs;
+    one.get_rectangles(slabs);
+    std::vector<Rect> region;
+    for (const auto& s : slabs) region.emplace_back(gtl::xl(s), gtl::yl(s), gtl::xh(s), gtl::yh(s));
+    regions.push_back(region);
+  }
+  Coord best = std::numeric_limits<Coord>::max();
+  for (size_t i = 0; i < regions.size(); ++i) {
+    for (size_t j = i + 1; j < regions.size(); ++j) {
+      for (const auto& a : regions[i]) {
+        for (const auto& b : regions[j]) best = std::min(best, gap(a, b));
+      }
+    }
+  }
+  return best;
+}
+
+}  // namespace geo
