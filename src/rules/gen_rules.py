@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Writes sg13g2_rules.h from the kit's DRC values (sg13g2_tech_default.json)."""
 import json
+import math
 import os
 import re
 import sys
@@ -34,7 +35,7 @@ def render(values):
             # the deck lists rules it gives no figure, such as LBE.h
             lines.append(f"// {rule_name(key)}: no value in the deck")
             continue
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ValueError(f"rule {key}: value {value!r} is not a number")
         name = identifier(key)
         if name in seen:
@@ -48,12 +49,20 @@ def render(values):
 def main(argv):
     if len(argv) != 3:
         sys.exit("usage: gen_rules.py TECH_JSON OUT_HEADER")
-    with open(argv[1]) as handle:
-        deck = json.load(handle)
+    try:
+        with open(argv[1]) as handle:
+            deck = json.load(handle)
+    except OSError as error:
+        sys.exit(f"{argv[1]}: cannot read ({error.strerror})")
+    except ValueError as error:
+        sys.exit(f"{argv[1]}: not valid JSON ({error})")
     values = deck.get("drc_rules") if isinstance(deck, dict) else None
     if not isinstance(values, dict) or not values:
         sys.exit(f"{argv[1]}: no drc_rules table")
-    text = render(values)
+    try:
+        text = render(values)
+    except ValueError as error:
+        sys.exit(f"{argv[1]}: {error}")
     out = argv[2]
     tmp = out + ".tmp"
     with open(tmp, "w") as handle:

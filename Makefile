@@ -1,0 +1,66 @@
+# finch-pulse: cell views under build/, committed copies via `make views`
+
+SHELL := /bin/bash
+.ONESHELL:
+.SHELLFLAGS := -eu -o pipefail -c
+
+PYTHON_EXE ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+JOBS ?= 2
+
+DRAWN := fp_cpsff_1
+KIT_JSON := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
+
+CMAKE_DIR := build/cmake
+CELLGEN := $(CMAKE_DIR)/src/apps/cellgen
+
+GDS := $(DRAWN:%=build/gds/%.gds)
+LEF := $(DRAWN:%=build/lef/%.lef)
+
+.PHONY: all generator views check unit pytest signoff pending rules clean
+
+all: $(GDS) $(LEF)
+
+generator:
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(CMAKE_DIR) -j $(JOBS)
+
+build/gds/%.gds build/lef/%.lef: cells/%.spice generator
+	mkdir -p build/gds build/lef
+	$(CELLGEN) $* --schematic cells/$*.spice --gds build/gds/$*.gds --lef build/lef/$*.lef
+
+views: all
+	mkdir -p lef
+	cp $(LEF) lef/
+
+rules:
+	python3 src/rules/gen_rules.py $(KIT_JSON) src/rules/sg13g2_rules.h
+
+$(PY):
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check pytest gdstk klayout
+
+unit: generator
+	ctest --test-dir $(CMAKE_DIR) --output-on-failure -j $(JOBS)
+
+pytest: $(PY) generator
+	FP_CMAKE_DIR=$(CMAKE_DIR) $(PY) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/finch_pulse.toml
+
+pending:
+	echo "signoff/pending:"
+	cat signoff/pending
+
+check:
+	stage() { local name=$$1; shift; local start=$$(date +%s); "$$@"; echo "stage $$name: $$(( $$(date +%s) - start )) s"; }
+	stage unit $(MAKE) --no-print-directory unit
+	stage pytest $(MAKE) --no-print-directory pytest
+	stage views $(MAKE) --no-print-directory all
+	stage signoff $(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,42 @@
+# finch-pulse
+
+finch-pulse is a library of low-clock-power flip-flops for IHP SG13G2 at 1.2 V: the clocked-pair-shared (CPSFF) and conditional data mapping (CDMFF) pulsed flip-flops and the dual-edge flip-flops of Comparative Analysis of Low Power Sequential Elements (sections 2 to 4), and the clock-gated dual-edge flip-flop of Low-power Dual-edge Triggered Flip Flop Implementation Using Single-edge Triggered Flip Flop. Each cell is drawn by the project's own C++ generator from its schematic netlist, sits in the rows of sg13g2_stdcell and abuts its cells.
+
+## Cells
+
+| cell | function | status |
+|---|---|---|
+| fp_cpsff_1 | rising-edge D flip-flop, clocked-pair-shared implicit pulse | drawn; Liberty and Verilog not yet written |
+| fp_cdmff_1, fp_detff_1, fp_detffg_1 | CDMFF, dual-edge, clock-gated dual-edge | not drawn yet |
+| fp_cpsff_2, fp_cpsffr_1, fp_cpsffsc_1, fp_cpsff2b_1, fp_detffr_1 | drive, reset, scan and two-bit variants | not drawn yet |
+
+Everything not built yet is a row of signoff/pending.
+
+## Use
+
+| command | does |
+|---|---|
+| `make` | builds the generator and every drawn cell's GDS and LEF under build/ |
+| `make views` | copies the built LEF into lef/, which is committed |
+| `make check` | the test command: unit tests (ctest, pytest), `make`, `signoff run signoff/finch_pulse.toml`, and the pending list |
+
+`make` needs cmake, a C++17 compiler, Boost and the kit under `$PDK_ROOT/ihp-sg13g2`. `make check` also needs Python 3 with venv (it installs pytest, gdstk and klayout into build/venv), ngspice, and `signoff`.
+
+## Sign-off
+
+The project's sign-off command is `signoff`, which this project needs but does not contain. `make check` runs `signoff run signoff/finch_pulse.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on signoff/pending with its reason, and no release is cut while that list holds a row.
+
+The locked limits in signoff/*.limits.toml are copies of the project's specification and are never edited here.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| cells/ | schematic netlists, one a cell |
+| benches/ | ngspice benches that signoff runs over the corners |
+| src/ | rules header and its generator, geometry core, placer, router, LEF writer, cell recipes |
+| tools/ | KLayout Python tools (kit measurement) |
+| signoff/ | configurations, locked limits, pending list |
+| lef/ | committed views |
+| doc/ | library template, cell notes, review table |
+| tests/ | unit tests, cases/, fixtures/, faults/ |
