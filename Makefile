@@ -45,7 +45,7 @@ unit: generator
 	ctest --test-dir $(CMAKE_DIR) --output-on-failure -j $(JOBS)
 
 pytest: $(PY) generator
-	FP_CMAKE_DIR=$(CMAKE_DIR) $(PY) -m pytest -q tests
+	FP_BUILD_DIR=$(CMAKE_DIR) $(PY) -m pytest -q tests
 
 signoff: all
 	signoff run signoff/finch_pulse.toml

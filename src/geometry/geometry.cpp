@@ -40,9 +40,9 @@ Coord gap(const Rect& a, const Rect& b) {
   Coord dy = std::max<Coord>(0, std::max(a.y0 - b.y1, b.y0 - a.y1));
   if (dx == 0) return dy;
   if (dy == 0) return dx;
-  // corner to corner, as the deck measures it
+  // corner to corner, rounded down so that gap < rule holds exactly when the deck flags it
   double d = std::sqrt(double(dx) * dx + double(dy) * dy);
-  return Coord(std::ceil(d));
+  return Coord(std::floor(d));
 }
 
 Point Transform::apply(const Point& p) const {
@@ -88,6 +88,7 @@ void Cell::add_polygon(Layer layer, const std::vector<Point>& points) {
 
 void Cell::add_path(Layer layer, Coord width, const std::vector<Point>& points) {
   if (points.size() < 2) throw std::invalid_argument("a path needs two points");
+  if (width <= 0) throw std::invalid_argument("path width must be positive in " + name_);
   snap_check(width, "path width");
   // half the width must land on the grid too, or the outline leaves it
   if ((width / 2) % kGrid != 0 || width % 2 != 0) {
@@ -121,7 +122,12 @@ Rect Cell::bbox() const {
   Rect box;
   for (const auto& s : rects_) box = box.united(s.rect);
   for (const auto& p : polygons_) {
-    for (const auto& q : p.points) box = box.united(Rect(q.x, q.y, q.x, q.y).grown(0));
+    Rect hull(p.points.front().x, p.points.front().y, p.points.front().x, p.points.front().y);
+    for (const auto& q : p.points) {
+      hull = Rect(std::min(hull.x0, q.x), std::min(hull.y0, q.y), std::max(hull.x1, q.x),
+                  std::max(hull.y1, q.y));
+    }
+    box = box.united(hull);
   }
   return box;
 }
