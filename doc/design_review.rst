@@ -1,0 +1,175 @@
+Design review table
+===================
+
+The plan was reviewed before design work. Each finding is listed with its failing case, its severity, the fix now in the plan, and the test or run that covers it. A cover that does not exist yet is named as such, and its part stands on signoff/pending.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A pulsed cell with a five-inverter chain at ss 125 C kept 4% capture margin at a 2.507 ns clock slew, and tt and ff -40 C did not capture at all at 1.263 ns, so the delay tables could not be measured.
+     - high
+     - The clock axis of a pulsed cell ends at its CLK max_transition, stated in its Liberty. The pulse and X rows run at a sharp edge and at 0.3 ns.
+     - The capture margin and X discharge rows of fp_cpsff_1 at 20 ps and 300 ps clock slew, run by signoff in CI. The characterisation test that the CLK index ends at max_transition does not exist yet (no Liberty is written).
+   * - 2
+     - Views written over the committed files leave a rebuilt check with the same path on both sides, which cannot run.
+     - high
+     - Views are built under build/ and copied into the committed folders by ``make views``. signoff compares the two.
+     - The [[rebuilt]] entry for lef/, run in every CI run. Entries for Liberty, Verilog and datasheets come with those views, which do not exist yet.
+   * - 3
+     - Energy and D to Q figures exist only after a signoff run, so datasheets built by ``make`` had none.
+     - medium
+     - Bench figures are recorded in doc/reports/benches.csv by ``make record`` and datasheets read only committed inputs.
+     - No test yet: the record, its check and the datasheets are not built.
+   * - 4
+     - Nine cells at two corners with 7 by 7 tables and bisection searches needed about 14,000 ngspice runs, 51 to 68 minutes on two cores.
+     - high
+     - 5 by 5 delay tables, 3 by 3 and 2 by 2 constraints, secant searches of at most six trials, one process a worker, a 10 ps step, and a 20 minute budget measured on fp_cpsff_1 first.
+     - No test yet: characterisation is not built. The CI stage report prints the time of each stage that exists.
+   * - 5
+     - The signoff stage came to about 30 minutes on two cores against 25.
+     - medium
+     - Energy benches at tt only, 16-cycle patterns at a 20 ps step, and a 28 minute signoff budget.
+     - The CI stage report of the signoff stage's time. The energy benches do not exist yet.
+   * - 6
+     - With the margin taken to X at half the supply, one pulse-delay stage fewer still left 51% margin at ss 125 C, so the planted fault passed.
+     - high
+     - The margin is taken to the completed capture (X below 7.5% of VDD and Q past 50%), at least 20% at the worst corner and slew.
+     - The capture margin row of fp_cpsff_1 at every corner in CI. The stage-removal fault entry does not exist yet (build order 2).
+   * - 7
+     - The hold of a pulsed cell is close to its pulse width, so CLK to Q less hold is negative, against a binding row of +10 ps.
+     - high
+     - The race margin is a stretch row. The block must meet hold after the flow's hold repair, with the hold buffers in front of pulsed endpoints counted.
+     - No test yet: the race benches and the block are not built. The stretch rows are printed as not measured.
+   * - 8
+     - The lowest X level was 0.188 to 0.227 of VDD at sf against 0.113 at tt and ss, so a design sized at tt and ss fails at sf.
+     - medium
+     - CI runs an sf corner (1.08 V, 125 C, no Liberty) with every specification row at -40 C and 125 C.
+     - The X discharge and capture margin rows of fp_cpsff_1 at the sf corner in CI.
+   * - 9
+     - P1 four times wider left X at 10.4% to 10.9% of VDD, under the old 15% limit, so the fault was not caught.
+     - medium
+     - The X limit is 7.5% of VDD at an operating point, and a restore row (X above 90% within 2.0 ns) bounds P1 from below.
+     - The X discharge and X restore rows of fp_cpsff_1 in CI. The widened-P1 fault entry does not exist yet (build order 2).
+
+Cases from the second reading of the plan
+-----------------------------------------
+
+Four cases were raised by reading the plan and the specification. Each was run on the schematic of fp_cpsff_1 as it stood during sizing (probe decks outside the repository, described with the review of the change below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Hold taken only as a 10% growth of CLK to Q accepts data that overwrites Q after the pulse has closed. At ss 125 C the delay rule gave about 115 ps while Q kept the stored 0 only from about 145 ps. With D equal to Q at the edge there is no delay to measure.
+     - high
+     - A hold trial also fails when Q does not keep the value D had at the edge until X has restored, and the trials include D equal to Q at the edge. The worst criterion is written.
+     - No test yet: characterisation is not built. Listed on signoff/pending as plan:case:hold_overwrite.
+   * - 2
+     - Nothing bounds the clock period of a pulsed cell, and X may take 2.0 ns to restore. The case held in kind: with P1 at the restore limit, a 0 after a 1 was 12% late at a 0.8 ns period and lost at 0.5 ns at ss 125 C, although 1 GHz was still on time.
+     - medium
+     - The least clock period with alternating data is searched at each Liberty corner, a trial failing on a wrong value or a CLK to Q 10% over its long-period value, and written as min_period on CLK. block/sta.tcl reports the min period section and fails when it is empty.
+     - No test yet: characterisation and the block are not built. Listed as plan:case:min_period.
+   * - 3
+     - Completed capture was defined only for storing a 1, since X stays high when a 0 is stored, so a slow falling capture was never held to the margin.
+     - medium
+     - The pulse bench takes a falling capture as complete when S and Q have both crossed 50% of VDD, prints both margins, and margin_pct is the lesser, negative when either capture is missed.
+     - The locked capture margin row of fp_cpsff_1, which reads margin_pct, and the project's own row cpsff_1_capture_margin_fall on margin_fall_pct, at every corner in CI.
+   * - 4
+     - A clock source with a 300 ps rise time is only 180 ps from 20% to 80%, while a Liberty max_transition of 0.3 ns allows a 500 ps ramp.
+     - medium
+     - clk_slew is the 20% to 80% time and benches ramp their clock over clk_slew/0.6. The CLK max_transition of every pulsed cell is exactly 0.3 ns.
+     - The bench's printed clk_slew_ps, held to the parameter by the project's own row cpsff_1_clock_edge. The max_transition rule waits for the Liberty writer (plan:case:max_transition).
+
+Review of the change
+--------------------
+
+The change adds four rules for pulsed cells. A is a hold criterion on the stored value. B is a least clock period written as min_period. C is a capture margin that covers storing a 0. D is a clock slew taken from 20% to 80% with a CLK max_transition of exactly 0.3 ns. Failing cases were worked through each rule with ngspice probes on the kit's models, one thread a run. The probes used cells/fp_cpsff_1.spice and benches/pulse_cpsff_1.sp as they stood. That cell is not sized yet and its capture margin is negative at every probed point, so the figures below show mechanisms and not final values. Each variant changed one thing: P1 1.8 um long (X restores 2.03 ns after the pulse at ss 125 C, at the restore row's limit), N1 or N2 150 nm wide and 3 um long, or the chain one inverter pair shorter, as in the planted fault. OpenSTA 3.1.0 and Yosys were run on a small hand-written Liberty. The probe decks are scratch files and are not in the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 7 27 24
+
+   * - change
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - A
+     - The D equal to Q trials add 108 hold trials for each pulsed cell and corner (rise and fall, 3 by 3 points, six trials each). The window to X restore also adds up to about 0.2 CPU-s to every hold trial, because a probe at ss 125 C cost about 0.1 CPU-s a simulated ns. For six pulsed cells at tt and ss this comes to about 970 CPU-s, 40% more than the 2,400 CPU-s of the characterisation stage, and the stage budgets of CI already add up to 60 minutes.
+     - high
+     - Judge both criteria in the same trial. End each trial when X has restored, not after a fixed 2 ns. Start each D equal to Q search from the D unequal to Q value so that it takes two trials where it is not the worst. Count these trials in the budget that is measured on fp_cpsff_1.
+     - No test yet.
+   * - A
+     - After a 0 is stored, nodes Z and TAIL stay low. When D rises later in the cycle, N1 shares X with them. With D rising 0.4 to 1.8 ns after the edge at sf 125 C, while CLK was still high, X fell to 36 to 37% of VDD and S rose to 0.31 V (29% of VDD). With D rising 150 ps after the edge at ss 125 C, S rose to 0.416 V (38.5% of VDD). For a stored 0 the hold window ends when the pulse closes, because X never fell, so no trial and no row sees this. Q held in every probe (tt at -40 and 27 C, ss at 125 C, sf at -40 and 125 C, ff at -40 C).
+     - medium
+     - Watch Q in every hold trial until the next storing edge. Let the pulse bench raise D in the high and in the low clock phase after a 0 is stored, and print the peak of S and whether Q held.
+     - No test yet.
+   * - B
+     - The pass rule of the search is not stated. With P1 1.8 um long at ss 125 C, the 0 that follows a 1 was stored correctly down to a 0.6 ns period, but its CLK to Q was 356 ps against 200 ps at an 8 ns period (224 ps at 0.8 ns). At 0.5 ns the 0 was lost. A stored-or-not rule would write min_period near 0.55 ns, where the Liberty delay is 78% optimistic.
+     - medium
+     - A trial fails on a wrong value, or on a CLK to Q at either edge more than 10% over its value at a long period, the same 10% as setup and hold.
+     - No test yet.
+   * - B
+     - OpenSTA 3.1.0 prints an empty min period section when no Liberty pin has min_period. With -violators it also prints nothing when the period is met. A report reader that fails only on VIOLATED rows therefore passes a block whose Liberty has lost min_period.
+     - medium
+     - block/sta.tcl runs ``report_check_types -min_period`` without -violators. The reader fails when the section has no row while a pulsed cell is in the netlist.
+     - No test yet.
+   * - B and D
+     - fp_detffg_1 clocks its flip-flop with a ckff pulse made at each clock edge, yet the plan counts it among the dual-edge cells, whose clock axis runs to 1.263 ns. Neither the 0.3 ns max_transition nor min_period applies to it, and its gating row names no clock slew. Finding 1 of the design review shows pulse generators failing on slow edges.
+     - medium
+     - Name the pulsed cells in the plan, with fp_detffg_1 among them for max_transition and min_period. The gating bench counts errors at a sharp edge and at 0.3 ns in one figure.
+     - No test yet.
+   * - C
+     - A missed capture does not print a negative margin. The falling capture needs Q high from the rising one, and the rising one needs Q low from the first edge, so one miss leaves a later crossing that cannot be measured. With N1 weakened, s_fall and q_fall failed and margin_pct printed "failed". With N2 weakened, q_rise failed and margin_pct printed -100 from a run with failed measures in use, which signoff voids. With the chain one pair shorter, tt, ss, sf and ff at -40 C and 0.3 ns printed "failed" (five failed measures each), while ss 125 C printed -154% and -893%. The planted fault's run therefore holds void points, and a crash is no catch.
+     - high
+     - Force each crossing in either state (drive the substitute node to the far rail first, then across the threshold). End the run after the last forced time, which is now equal to tstop. Let margin_pct depend only on measures that always exist.
+     - No test yet.
+   * - C
+     - The bench now probes S as well as X, CLKDB and Z. signoff reads inner nets under a layout fault only where they are labelled in the top cell, and the stage-removal fault changes the layout. If these nets are not labelled, the fault's run ends in an ngspice error instead of a low margin.
+     - medium
+     - The fp_cpsff_1 recipe labels X, S, Z and CLKDB in the top cell.
+     - No test yet.
+   * - C
+     - margin_pct takes the lesser of the two margins, but the rising margin was the lesser at all ten probed points (tt 27 C, ss 125 C, sf 125 C, ff -40 C and ss -40 C, each at 20 ps and 300 ps). The falling side of the minimum has never been exercised.
+     - low
+     - Add a test netlist in tests/cases with N2 narrowed until the falling margin is the lesser, beside one where the rising margin is.
+     - No test yet.
+   * - D
+     - Nothing holds the block's clock slew at a pulsed CLK pin to 0.3 ns. signoff's 0.15 ns clock slew limit belongs to its block checks, and this library's configuration runs only the routed DRC and LVS on the block. block/sta.tcl checks setup, hold and, with B, the period. On the current schematic at ff -40 C, X reached 7.5% of VDD 121 ps after the edge at a 0.3 ns slew, but stayed above it through the half period at 0.45 ns.
+     - medium
+     - block/sta.tcl reports max slew at every corner with a propagated clock, and fails on any pulsed CLK pin over its max_transition. OpenSTA 3.1.0 flags such a pin with ``report_check_types -max_slew`` (0.40 ns against 0.30 ns in a probe). The rise transition of the kit's buffers is 1.54 times longer at ss than at tt, so a tree built to 0.15 ns at tt (about 0.23 ns at ss) passes.
+     - No test yet.
+   * - D
+     - D sets the ramp rule for benches only. If the characterisation decks ramp over the index value itself, the Liberty's 0.3 ns point is simulated at 0.18 ns. The falling CLK to Q of the current schematic at ss 125 C is 259 ps at 0.18 ns and 296 ps at 0.3 ns, 12.5% apart.
+     - low
+     - The deck writer and the benches share one ramp rule (slew over 0.6, for clock and data), with a unit test on a written deck.
+     - signoff's arcs check, which compares within 5% at the 0.3 ns point.
+   * - D and B
+     - At ss_150 the rows run at -40 and 125 C, so max_transition and min_period at 150 C have no row behind them. On the current schematic the margin at 150 C was within one point of that at 125 C. With P1 1.8 um long, X restore grew from 2.03 ns at 125 C to 2.15 ns at 150 C.
+     - low
+     - Search min_period for ss_150 at 150 C, the corner's own temperature, and run the pulse and keeper benches there under ``make corners``.
+     - No test yet.
+
+Case 1 held for the plan as written. On the current schematic at ss 125 C with a sharp edge, Q was 1 and D was 0 at the edge. With D starting to rise 120 ps after the edge, Q fell at 208 ps (199 ps with settled data, 4% later) and returned to 1 at 295 ps. That is after the pulse closed at 180 ps and before X restored at 1,027 ps. The delay rule puts this hold near 115 ps, while Q keeps the 0 only from about 145 ps. At tt 27 C the two rules gave about 68 ps and 83 ps. With D and Q both 0 at the edge, D rising up to 76 ps after the edge was stored at tt, and there was no CLK to Q delay to judge. The case says that Q returns before the pulse closes, and that did not hold here, because Q returned after it. For this reason the window of change A must run until X has restored, not only until the pulse ends.
+
+Case 2 held in kind for the plan as written. Nothing bounds the clock period except the pulse widths, which are searched with the other phase long, and OpenSTA checks a period only against min_period. Its figures did not hold. On the current schematic, where X restores 1.03 ns after the pulse at ss 125 C, X was at 88% of VDD at the next edge at 1 GHz and the 0 was stored on time (198 ps against 200 ps). Even at a 0.4 ns period the 0 was stored, 15% late. With P1 1.8 um long (restore 2.03 ns, at the row's limit), 1 GHz was still on time (203 ps, with X at 46%). The 0 was 12% late at 0.8 ns and 78% late at 0.6 ns, and it was lost at 0.5 ns. The failure is real, but in these two designs it starts well above 1 GHz. The device that holds S high is P2, not the output stage.
+
+Case 3 held for the plan as written. The row's completed capture (X below 7.5% of VDD and Q past 50%) has no meaning when a 0 is stored, because X stays high, and the bench table listed D falling without a rule for it. On the current schematic the falling margin was the greater at every probed point (at ss 125 C and 20 ps, -11% against -50%). Storing a 0 therefore does not limit this design today, but nothing held it.
+
+Case 4 held for the plan as written. A linear 300 ps ramp spends 180 ps between 20% and 80%. The kit's Liberty uses 20% and 80% with no slew derating, and the plan named no ramp rule while letting max_transition be at least 0.3 ns against rows fixed at 300 ps. The faster edge mattered little on the current schematic (margin at ss 125 C of -37.2% at 180 ps and -35.7% at 300 ps). The slower side mattered: at ff -40 C, X reached 7.5% of VDD inside the half period at 0.3 ns and not at all at 0.45 ns. A max_transition above 0.3 ns would therefore have been stated where the capture degrades.

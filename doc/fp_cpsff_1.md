@@ -1,0 +1,141 @@
+# fp_cpsff_1
+
+fp_cpsff_1 is a rising-edge D flip-flop built as the clocked-pair-shared implicit-pulsed flip-flop of the comparison paper (Comparative Analysis of Low Power Sequential Elements, section 3). Its schematic is cells/fp_cpsff_1.spice. The layout recipe takes every width, length and finger count from that file.
+
+## Circuit
+
+A chain of five inverters (XC1 to XC5) makes CLKDB, the inverted and delayed clock. The sampling pulse is the overlap of CLK and CLKDB, which starts when CLK rises and ends when CLKDB falls.
+
+Node X is pulled up at all times by P1, a long-channel pMOS with its gate on VSS. The evaluation stack below X is three transistors high: N1 (gate D) from X to Z, N3 (gate CLK) from Z to TAIL and N4 (gate CLKDB) from TAIL to VSS. N3 and N4 form the clocked pair, which the second stage shares through node Z.
+
+The storage node S is pulled up by P2 (gate X) and pulled down by N2 (gate DB) into Z, where DB is D inverted by I1. S is held by a latch of a forward inverter XL1 (S to SB) and a weak long-channel feedback inverter XL2 (SB to S). The output inverter XO is driven from SB, so Q follows S and the output load never reaches the storage node.
+
+When D is high during the pulse, the stack discharges X, P2 turns on and S is set. When D is low, N1 is off and X stays high, while N2, N3 and N4 clear S. After the pulse P1 restores X, which is ratioed against the stack while the pulse lasts.
+
+| pin | direction | function |
+|---|---|---|
+| D | input | data, sampled on the rising edge of CLK |
+| CLK | input | clock |
+| Q | output | stored data |
+| VDD, VSS | supply | 1.2 V and ground |
+
+## Devices
+
+Lengths are 0.13 um except for P1, XC4P and XL2, where the long channel is the point. Every finger lies between 0.15 um and the layout limits (0.74 um nMOS, 1.0 um pMOS).
+
+| device | drain, gate, source | W (um) | L (um) | fingers | role |
+|---|---|---|---|---|---|
+| XC1N, XC1P | CLKD1, CLK, VSS / VDD | 0.15, 0.30 | 0.13 | 1 | first chain stage, on the CLK pin |
+| XC2N, XC2P | CLKD2, CLKD1 | 0.15, 0.22 | 0.13 | 1 | chain |
+| XC3N, XC3P | CLKD3, CLKD2 | 0.15, 0.22 | 0.13 | 1 | chain |
+| XC4N | CLKD4, CLKD3, VSS | 0.15 | 0.13 | 1 | chain, re-arms after CLK falls |
+| XC4P | CLKD4, CLKD3, VDD | 0.15 | 0.90 | 1 | chain, sets the pulse width |
+| XC5N, XC5P | CLKDB, CLKD4 | 0.30, 0.45 | 0.13 | 1 | last chain stage, drives N4 |
+| XP1 | X, VSS, VDD | 0.45 | 1.30 | 1 | always-on pull-up of X |
+| XN1 | X, D, Z | 0.74 | 0.13 | 1 | data device of the stack |
+| XN3 | Z, CLK, TAIL | 0.55 | 0.13 | 1 | clocked pair, CLK |
+| XN4 | TAIL, CLKDB, VSS | 0.74 | 0.13 | 1 | clocked pair, CLKDB |
+| XP2 | S, X, VDD | 0.74 | 0.13 | 1 | sets S |
+| XN2 | S, DB, Z | 0.74 | 0.13 | 1 | clears S through the clocked pair |
+| XI1N, XI1P | DB, D | 0.42, 0.30 | 0.13 | 1 | data inverter |
+| XL1N, XL1P | SB, S | 0.74, 0.45 | 0.13 | 1 | latch, forward |
+| XL2N, XL2P | S, SB | 0.15, 0.15 | 0.50 | 1 | latch, feedback |
+| XON, XOP | Q, SB | 0.74, 1.12 | 0.13 | 1, 2 | output |
+
+The cell has 24 transistors, 12 of them clocked (the chain, N3 and N4). The CLK pin carries 1.00 um of gate (N3 and XC1), against 1.86 um in sg13g2_dfrbp_1.
+
+## Sizing
+
+### Pulse chain
+
+The chain has five inverters (k = 2). The pulse has to cover the capture, which runs from the CLK edge through the discharge of X, the rise of S and two inverters to Q. That path is slowest at -40 C with a 0.3 ns clock slew, where N3 conducts only as CLK climbs and P2 turns on late. It takes 263 ps at tt and 390 ps at ss, so the pulse must be 0.4 to 0.6 ns long there. Five inverters of the shortest length give only about 180 ps at ss, so the width comes from one long-channel device.
+
+Only the pull-up of XC4 is long (0.15 by 0.90 um). It lies in the path that ends the pulse (CLK rising, CLKD1 falling, CLKD2 rising, CLKD3 falling, CLKD4 rising, CLKDB falling), while the devices that re-arm the chain after CLK falls stay short and small. A long pMOS gives the same delay as a long nMOS of about twice the gate area, so it costs less switched charge per cycle. XC5 is short so that CLKDB falls sharply, which keeps the end of the pulse and the start of the restore of X well defined.
+
+Long-channel devices slow down more with temperature than the short-channel capture path does. The pulse is therefore 25% to 36% longer at 125 C than at -40 C, and the margin is lowest at -40 C. The inner pair XC3 and XC4 is the pulse-delay stage. Without it the chain is three short inverters and the pulse falls to 80 to 250 ps.
+
+XC1 is small (0.15 and 0.30 um) because its gates load the CLK pin. Its pMOS is twice as wide as its nMOS, and the higher switching point lengthens the pulse on a slow clock edge, in step with the later turn-on of N3.
+
+### Node X
+
+X has to fall below 7.5% of VDD with the stack on and must be restored within 2 ns after the pulse. The first figure rises with the strength of P1 against the stack and the second falls with it, and P1 four times wider must break the first.
+
+P1 is 0.45 by 1.30 um. With the stack of N1 (0.74 um), N3 (0.55 um) and N4 (0.74 um), X settles at 3.1% to 4.2% of VDD over the corners and temperatures, and P1 restores X within 1.02 ns at the slowest corner. Four times wider, P1 holds X at 15% to 20% at -40 C.
+
+The gate area of P1 also serves as capacitance on X. After a capture of 0, Z and TAIL are left at ground. When D then rises, N1 shares the charge of X with Z (and with TAIL while CLK is still high), and X drops. If X drops far enough, P2 turns on and pushes S up outside the pulse. With P1 at 0.45 by 1.30 um, X stays above 54% of VDD in this case and S rises by at most 10% of VDD at tt, ss and sf (s_bump_pct in the pulse bench), and by 22% in a probe at ff 125 C. A P1 of about the same strength with less than half the gate area (0.30 by 0.87 um) let X drop to 41% and S rise by 25% of VDD at tt 125 C.
+
+### Stack and CLK capacitance
+
+N3 is the only device of the stack on CLK, and it is 0.55 um wide. A wider N3 shortens the capture, mainly at the 0.3 ns slew, but every 0.1 um adds about 0.15 fF to the CLK pin. N4 (0.74 um) is on the internal CLKDB, and N1 (0.74 um) is on D, so neither loads the CLK pin. They are kept at one finger to hold the capacitance of Z and TAIL down, because that capacitance sets the charge-sharing drop of X described above.
+
+### Second stage and latch
+
+P2 and N2 are 0.74 um. P2 must overcome XL2N, and N2 must overcome XL2P through N3 and N4, which is why the feedback inverter is long and narrow (0.15 by 0.50 um). XL1 has a strong nMOS (0.74 um) against a 0.45 um pMOS. Its low switching point lets SB fall early while S rises slowly through P2, which balances the rising capture against the falling one (t_rise and t_fall differ by at most 8 ps). XO has the sizes of the kit's sg13g2_inv_1, with the 1.12 um pMOS in two fingers.
+
+## Results
+
+The figures below are for the schematic. They were produced with
+
+    signoff sim signoff/finch_pulse.toml pulse_cpsff_1 --schematic --corner CORNER
+    signoff sim signoff/finch_pulse.toml keeper_cpsff_1 --schematic --corner CORNER
+
+for CORNER in tt, ss and sf. These commands run every temperature and clock slew that the specification rows name. Each pair of t_rise and t_fall is measured from the CLK edge, and the margin is the lesser of the two.
+
+| corner | temp (C) | clk_slew | pw (ps) | t_rise (ps) | t_fall (ps) | margin (%) |
+|---|---|---|---|---|---|---|
+| tt | -40 | 20p | 327.6 | 151.7 | 154.3 | 52.8 |
+| tt | -40 | 300p | 389.7 | 263.4 | 260.7 | 32.4 |
+| tt | 125 | 20p | 444.9 | 152.5 | 158.1 | 64.4 |
+| tt | 125 | 300p | 489.9 | 233.9 | 234.6 | 52.1 |
+| ss | -40 | 20p | 503.5 | 248.7 | 251.7 | 49.9 |
+| ss | -40 | 300p | 620.3 | 389.9 | 387.0 | 37.1 |
+| ss | 125 | 20p | 657.3 | 232.9 | 240.3 | 63.4 |
+| ss | 125 | 300p | 744.5 | 349.3 | 350.0 | 52.9 |
+| sf | -40 | 20p | 408.0 | 201.8 | 204.1 | 49.8 |
+| sf | -40 | 300p | 508.6 | 337.6 | 335.2 | 33.6 |
+| sf | 125 | 20p | 530.1 | 190.5 | 195.4 | 63.1 |
+| sf | 125 | 300p | 606.3 | 298.4 | 298.2 | 50.7 |
+
+| corner | temp (C) | x_low (% of VDD) | restore (ns) |
+|---|---|---|---|
+| tt | -40 | 3.55 | 0.544 |
+| tt | 125 | 3.30 | 0.864 |
+| ss | -40 | 3.54 | 0.633 |
+| ss | 125 | 3.13 | 1.022 |
+| sf | -40 | 4.19 | 0.566 |
+| sf | 125 | 3.77 | 0.893 |
+
+Every run captured both edges. The least margin is 32.4% (tt, -40 C, 0.3 ns), the highest X level 4.19% (sf, -40 C) and the longest restore 1.02 ns (ss, 125 C), against limits of 20%, 7.5% and 2.0 ns.
+
+The layout that the generator draws from this schematic was extracted with `signoff extract signoff/finch_pulse.toml fp_cpsff_1` in a scratch copy of the project and simulated with the same two commands without --schematic.
+
+| corner | least margin (%) | pulse width (ps) | x_low (% of VDD) | restore (ns) |
+|---|---|---|---|---|
+| tt | 59.3 | 627 to 925 | 3.30 to 3.55 | 0.61 to 0.97 |
+| ss | 62.0 | 1020 to 1430 | 3.13 to 3.54 | 0.71 to 1.22 |
+| sf | 59.0 | 787 to 1122 | 3.77 to 4.19 | 0.63 to 1.15 |
+
+The extraction adds 1.3 to 1.7 fF of wiring to every chain net, and the chain nets are driven by the smallest devices of the cell. The pulse therefore grows by a factor of about 1.9, much more than the capture, and the margin rises. The hold time grows with the pulse. Probes with a shorter XC4P show how the two views trade against each other. At 0.50 um the extracted least margin is 44.3% and the schematic one 6.8%, and at 0.40 um they are 38.6% and -2.4%, because the wiring then carries most of the chain's load. The schematic is sized to meet the rows on its own, and the chain can be shortened once the layout is settled.
+
+A probe at ff (1.32 V) for `make corners` gave a least margin of 34.4% (-40 C, 0.3 ns), X at most 3.8% and a restore within 0.77 ns.
+
+## Planted faults
+
+Both faults were simulated with the benches on a scratch copy of the project whose schematic had been changed, with the same signoff sim commands.
+
+| fault | change | figure | result |
+|---|---|---|---|
+| one pulse-delay stage removed | XC3 and XC4 removed, XC5 driven from CLKD2 | pulse_cpsff_1.margin_pct at ss 125 C | -1434.6% at 20p (pulse 130 ps), -818.2% at 300p (pulse 218 ps), so the row fails |
+| always-on pull-up widened | XP1 1.80 um wide (two fingers of 0.90 um), L unchanged | keeper_cpsff_1.x_low_pct at -40 C | 15.11% (tt), 16.79% (ss), 20.26% (sf), so the row fails |
+
+With one stage removed X never falls below 7.5% of VDD inside the pulse, so the capture is read as complete half a period after the edge and the margin is strongly negative. At tt and sf the same fault fails the row at every condition. With the 0.3 ns slew the shortened pulse misses the rising capture altogether (margin -100%) everywhere except at ss 125 C. The same devices removed from the extracted netlist, with its wiring left in place, gave -19.2% at 20p (pulse 237 ps) and -13.1% at 300p (pulse 349 ps) at ss 125 C, so the fault stays caught after layout. The fault patch should remove the inner pair XC3 and XC4, which holds the long device.
+
+## Benches
+
+benches/pulse_cpsff_1.sp clocks the cell at 250 MHz with the edges at 1, 5 and 9 ns. The first edge stores a 0, D rises 1.5 ns after it while CLK is still high, the edge at 5 ns captures the 1 and the edge at 9 ns captures the 0 again after D has fallen. The pulse width runs from CLK rising through 50% of VDD to CLKDB falling through 50%. A rising capture is complete when X is below 7.5% of VDD and Q has crossed 50%, and a falling capture when S and Q have both crossed 50%. Each watched node is forced across its threshold half a period after the edge, so a capture that never completes reads as late and gives a large negative margin instead of a failed measurement. captured_rise and captured_fall check Q before and after each edge, and margin_pct is -100% when either is 0. The bench writes pulse_cpsff_1.dat (CLK, CLKDB, X, S, Q) for the tests. It has no default for clk_slew, because the specification rows always set it.
+
+benches/keeper_cpsff_1.sp has two instances of the cell. xhold has D and CLK tied high and CLKDB forced high by a voltage source on its inner net xhold.clkdb, and x_low_pct is its X at the DC operating point. The latch state does not enter this figure, because N2 is off while D is high. restore_ns is measured on xdut, which is clocked normally and captures a 1, from CLKDB falling through 50% of VDD to the last rise of X through 90% of VDD.
+
+The benches probe X, S and CLKDB and force CLKDB by their schematic names. Under a layout fault signoff keeps only the names labelled in the top cell, so the layout should carry labels on X, S and CLKDB.
+
+tests/test_benches.py runs both benches on behavioural stand-ins (tests/cases/standin_pulse.spice and tests/cases/standin_keeper.spice) whose figures are known in advance. It also recomputes the pulse width, the capture times and the margins from pulse_cpsff_1.dat at tt 27 C with a 20 ps slew and at ss 125 C with a 0.3 ns slew, and compares the operating-point X level with the end of a 30 ns transient under the same forced inputs at tt 27 C and sf -40 C.
