@@ -29,7 +29,7 @@ Lengths are 0.13 um except for P1, XC4P and XL2, where the long channel is the p
 | XC2N, XC2P | CLKD2, CLKD1 | 0.15, 0.22 | 0.13 | 1 | chain |
 | XC3N, XC3P | CLKD3, CLKD2 | 0.15, 0.22 | 0.13 | 1 | chain |
 | XC4N | CLKD4, CLKD3, VSS | 0.15 | 0.13 | 1 | chain, re-arms after CLK falls |
-| XC4P | CLKD4, CLKD3, VDD | 0.15 | 0.90 | 1 | chain, sets the pulse width |
+| XC4P | CLKD4, CLKD3, VDD | 0.15 | 0.40 | 1 | chain, sets the pulse width |
 | XC5N, XC5P | CLKDB, CLKD4 | 0.30, 0.45 | 0.13 | 1 | last chain stage, drives N4 |
 | XP1 | X, VSS, VDD | 0.45 | 1.30 | 1 | always-on pull-up of X |
 | XN1 | X, D, Z | 0.74 | 0.13 | 1 | data device of the stack |
@@ -48,11 +48,13 @@ The cell has 24 transistors, 12 of them clocked (the chain, N3 and N4). The CLK 
 
 ### Pulse chain
 
-The chain has five inverters (k = 2). The pulse has to cover the capture, which runs from the CLK edge through the discharge of X, the rise of S and two inverters to Q. That path is slowest at -40 C with a 0.3 ns clock slew, where N3 conducts only as CLK climbs and P2 turns on late. It takes 263 ps at tt and 390 ps at ss, so the pulse must be 0.4 to 0.6 ns long there. Five inverters of the shortest length give only about 180 ps at ss, so the width comes from one long-channel device.
+The chain has five inverters (k = 2). The pulse has to cover the capture, which runs from the CLK edge through the discharge of X, the rise of S and two inverters to Q. That path is slowest at -40 C with a 0.3 ns clock slew, where N3 conducts only as CLK climbs and P2 turns on late. On the extracted cell it takes 298 ps at tt and 448 ps at ss there, so the pulse must be about 0.45 to 0.75 ns long at that point.
 
-Only the pull-up of XC4 is long (0.15 by 0.90 um). It lies in the path that ends the pulse (CLK rising, CLKD1 falling, CLKD2 rising, CLKD3 falling, CLKD4 rising, CLKDB falling), while the devices that re-arm the chain after CLK falls stay short and small. A long pMOS gives the same delay as a long nMOS of about twice the gate area, so it costs less switched charge per cycle. XC5 is short so that CLKDB falls sharply, which keeps the end of the pulse and the start of the restore of X well defined.
+The chain is sized on the extracted netlist, not on the schematic. Its devices are the smallest of the cell, and the wiring that the generator draws adds 1.3 to 1.7 fF to every chain net, so the extracted pulse is about 1.8 times the schematic one while the capture grows by only 10% to 20%. A chain sized to give 30% margin on the schematic gave 57% after extraction and a pulse of up to 1.39 ns at ss 125 C, which widens the hold window for nothing. XC4P was therefore shortened from 0.90 um to 0.40 um, which brings the extracted least margin to 35.1% and the longest pulse to 0.84 ns. The schematic alone then misses the capture margin row at -40 C with a 0.3 ns slew (for example -2.4% at tt), and `signoff sim ... --schematic` shows this. The rows bind the extracted cell, which CI extracts and simulates on every run, so a change of the generator that moves the chain wiring is caught by the rows.
 
-Long-channel devices slow down more with temperature than the short-channel capture path does. The pulse is therefore 25% to 36% longer at 125 C than at -40 C, and the margin is lowest at -40 C. The inner pair XC3 and XC4 is the pulse-delay stage. Without it the chain is three short inverters and the pulse falls to 80 to 250 ps.
+Only the pull-up of XC4 is long (0.15 by 0.40 um). It lies in the path that ends the pulse (CLK rising, CLKD1 falling, CLKD2 rising, CLKD3 falling, CLKD4 rising, CLKDB falling), while the devices that re-arm the chain after CLK falls stay short and small. A long pMOS gives the same delay as a long nMOS of about twice the gate area, so it costs less switched charge per cycle. XC5 is short so that CLKDB falls sharply, which keeps the end of the pulse and the start of the restore of X well defined.
+
+Long-channel devices slow down more with temperature than the short-channel capture path does. The pulse is therefore 12% to 25% longer at 125 C than at -40 C, and the margin is lowest at -40 C.
 
 XC1 is small (0.15 and 0.30 um) because its gates load the CLK pin. Its pMOS is twice as wide as its nMOS, and the higher switching point lengthens the pulse on a slow clock edge, in step with the later turn-on of N3.
 
@@ -74,61 +76,49 @@ P2 and N2 are 0.74 um. P2 must overcome XL2N, and N2 must overcome XL2P through 
 
 ## Results
 
-The figures below are for the schematic. They were produced with
+The figures below are for the extracted cell. They come from the signoff run of the commit "Size the pulse chain of fp_cpsff_1 on the extracted cell" (`signoff run signoff/finch_pulse.toml`, spec/values.csv), and the pulse widths and capture times from
 
-    signoff sim signoff/finch_pulse.toml pulse_cpsff_1 --schematic --corner CORNER
-    signoff sim signoff/finch_pulse.toml keeper_cpsff_1 --schematic --corner CORNER
+    signoff sim signoff/finch_pulse.toml pulse_cpsff_1 --corner CORNER
+    signoff sim signoff/finch_pulse.toml keeper_cpsff_1 --corner CORNER
 
-for CORNER in tt, ss and sf. These commands run every temperature and clock slew that the specification rows name. Each pair of t_rise and t_fall is measured from the CLK edge, and the margin is the lesser of the two.
+for CORNER in tt, ss and sf, after `signoff extract signoff/finch_pulse.toml fp_cpsff_1`. These commands run every temperature and clock slew that the specification rows name. t_rise and t_fall are measured from the CLK edge, and the margin is the lesser of the two margins.
 
 | corner | temp (C) | clk_slew | pw (ps) | t_rise (ps) | t_fall (ps) | margin (%) |
 |---|---|---|---|---|---|---|
-| tt | -40 | 20p | 327.6 | 151.7 | 154.3 | 52.8 |
-| tt | -40 | 300p | 389.7 | 263.4 | 260.7 | 32.4 |
-| tt | 125 | 20p | 444.9 | 152.5 | 158.1 | 64.4 |
-| tt | 125 | 300p | 489.9 | 233.9 | 234.6 | 52.1 |
-| ss | -40 | 20p | 503.5 | 248.7 | 251.7 | 49.9 |
-| ss | -40 | 300p | 620.3 | 389.9 | 387.0 | 37.1 |
-| ss | 125 | 20p | 657.3 | 232.9 | 240.3 | 63.4 |
-| ss | 125 | 300p | 744.5 | 349.3 | 350.0 | 52.9 |
-| sf | -40 | 20p | 408.0 | 201.8 | 204.1 | 49.8 |
-| sf | -40 | 300p | 508.6 | 337.6 | 335.2 | 33.6 |
-| sf | 125 | 20p | 530.1 | 190.5 | 195.4 | 63.1 |
-| sf | 125 | 300p | 606.3 | 298.4 | 298.2 | 50.7 |
+| tt | -40 | 20p | 372.8 | 182.8 | 185.1 | 50.3 |
+| tt | -40 | 300p | 458.8 | 297.8 | 293.4 | 35.1 |
+| tt | 125 | 20p | 465.0 | 183.1 | 188.2 | 59.5 |
+| tt | 125 | 300p | 532.0 | 269.2 | 268.0 | 49.4 |
+| ss | -40 | 20p | 615.4 | 307.4 | 309.2 | 49.7 |
+| ss | -40 | 300p | 749.4 | 447.9 | 443.4 | 40.2 |
+| ss | 125 | 20p | 730.9 | 285.6 | 290.9 | 60.2 |
+| ss | 125 | 300p | 839.7 | 402.8 | 400.6 | 52.0 |
+| sf | -40 | 20p | 474.0 | 245.2 | 246.3 | 48.0 |
+| sf | -40 | 300p | 595.9 | 380.9 | 377.0 | 36.1 |
+| sf | 125 | 20p | 559.7 | 229.7 | 233.4 | 58.3 |
+| sf | 125 | 300p | 658.0 | 339.5 | 337.2 | 48.4 |
 
 | corner | temp (C) | x_low (% of VDD) | restore (ns) |
 |---|---|---|---|
-| tt | -40 | 3.55 | 0.544 |
-| tt | 125 | 3.30 | 0.864 |
-| ss | -40 | 3.54 | 0.633 |
-| ss | 125 | 3.13 | 1.022 |
-| sf | -40 | 4.19 | 0.566 |
-| sf | 125 | 3.77 | 0.893 |
+| tt | -40 | 3.55 | 0.638 |
+| tt | 125 | 3.30 | 1.009 |
+| ss | -40 | 3.54 | 0.760 |
+| ss | 125 | 3.13 | 1.362 |
+| sf | -40 | 4.19 | 0.668 |
+| sf | 125 | 3.77 | 1.048 |
 
-Every run captured both edges. The least margin is 32.4% (tt, -40 C, 0.3 ns), the highest X level 4.19% (sf, -40 C) and the longest restore 1.02 ns (ss, 125 C), against limits of 20%, 7.5% and 2.0 ns.
-
-The layout that the generator draws from this schematic was extracted with `signoff extract signoff/finch_pulse.toml fp_cpsff_1` in a scratch copy of the project and simulated with the same two commands without --schematic.
-
-| corner | least margin (%) | pulse width (ps) | x_low (% of VDD) | restore (ns) |
-|---|---|---|---|---|
-| tt | 59.3 | 627 to 925 | 3.30 to 3.55 | 0.61 to 0.97 |
-| ss | 62.0 | 1020 to 1430 | 3.13 to 3.54 | 0.71 to 1.22 |
-| sf | 59.0 | 787 to 1122 | 3.77 to 4.19 | 0.63 to 1.15 |
-
-The extraction adds 1.3 to 1.7 fF of wiring to every chain net, and the chain nets are driven by the smallest devices of the cell. The pulse therefore grows by a factor of about 1.9, much more than the capture, and the margin rises. The hold time grows with the pulse. Probes with a shorter XC4P show how the two views trade against each other. At 0.50 um the extracted least margin is 44.3% and the schematic one 6.8%, and at 0.40 um they are 38.6% and -2.4%, because the wiring then carries most of the chain's load. The schematic is sized to meet the rows on its own, and the chain can be shortened once the layout is settled.
-
-A probe at ff (1.32 V) for `make corners` gave a least margin of 34.4% (-40 C, 0.3 ns), X at most 3.8% and a restore within 0.77 ns.
+Every run captured both edges. The least margin is 35.1% (tt, -40 C, 0.3 ns), the highest X level 4.19% (sf, -40 C) and the longest restore 1.36 ns (ss, 125 C), against limits of 20%, 7.5% and 2.0 ns. The X level does not depend on the chain and equals the schematic's within 0.01 points.
 
 ## Planted faults
 
-Both faults were simulated with the benches on a scratch copy of the project whose schematic had been changed, with the same signoff sim commands.
+The two faults of this cell are not [[fault]] entries yet. They were simulated on the schematic with XC4P at 0.90 um, on a scratch copy of the project, with the same signoff sim commands and --schematic.
 
 | fault | change | figure | result |
 |---|---|---|---|
 | one pulse-delay stage removed | XC3 and XC4 removed, XC5 driven from CLKD2 | pulse_cpsff_1.margin_pct at ss 125 C | -1434.6% at 20p (pulse 130 ps), -818.2% at 300p (pulse 218 ps), so the row fails |
 | always-on pull-up widened | XP1 1.80 um wide (two fingers of 0.90 um), L unchanged | keeper_cpsff_1.x_low_pct at -40 C | 15.11% (tt), 16.79% (ss), 20.26% (sf), so the row fails |
 
-With one stage removed X never falls below 7.5% of VDD inside the pulse, so the capture is read as complete half a period after the edge and the margin is strongly negative. At tt and sf the same fault fails the row at every condition. With the 0.3 ns slew the shortened pulse misses the rising capture altogether (margin -100%) everywhere except at ss 125 C. The same devices removed from the extracted netlist, with its wiring left in place, gave -19.2% at 20p (pulse 237 ps) and -13.1% at 300p (pulse 349 ps) at ss 125 C, so the fault stays caught after layout. The fault patch should remove the inner pair XC3 and XC4, which holds the long device.
+With one stage removed X never falls below 7.5% of VDD inside the pulse, so the capture is read as complete half a period after the edge and the margin is strongly negative. The same devices removed from the extracted netlist, with its wiring left in place, gave -19.2% at 20p and -13.1% at 300p at ss 125 C. The widened P1 does not touch the chain, so its figures hold for the present sizing. The stage-removal figures must be taken again with XC4P at 0.40 um when the fault entry is written. The chain is not uniform, because XC4P carries most of its delay, so the patch has to name the pair it removes. Removing the inner pair XC3 and XC4 takes the long device with it, and removing XC1 and XC2 shortens the pulse by two short inverter delays only, which may leave the row passing.
 
 ## Benches
 
