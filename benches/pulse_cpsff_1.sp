@@ -50,6 +50,7 @@ bqfall qfall 0 v = time < watch3 ? v(VDD) : time < edge3+late ? v(Q) : 0
 .meas tran q_after_fall find v(Q) at={tstop-10p}
 
 .meas tran clk_slew_ps param='(clk_high-clk_low)*1e12'
+.meas tran clk_slew_error_pct param='(clk_slew_ps-clk_slew*1e12)/(clk_slew*1e12)*100'
 .meas tran s_bump_pct param='s_bump/vdd*100'
 .meas tran pw_ps param='(clkdb_rise-clk_rise)*1e12'
 .meas tran pw_fall_ps param='(clkdb_fall-clk_fall)*1e12'
