@@ -45,17 +45,20 @@ unit: generator
 	ctest --test-dir $(CMAKE_DIR) --output-on-failure -j $(JOBS)
 
 pytest: $(PY) generator
-	FP_BUILD_DIR=$(CMAKE_DIR) $(PY) -m pytest -q tests
+	rm -f build/ngspice_pytest.txt
+	FP_BUILD_DIR=$(CMAKE_DIR) FP_NGSPICE_TALLY=$(CURDIR)/build/ngspice_pytest.txt $(PY) -m pytest -q tests
+	echo "ngspice runs in pytest: $$(cat build/ngspice_pytest.txt 2>/dev/null | wc -l)"
 
 signoff: all
 	signoff run signoff/finch_pulse.toml
+	echo "ngspice bench runs in signoff: $$(find build/signoff/finch_pulse/spec -mindepth 2 -maxdepth 2 -type d | wc -l)"
 
 pending:
-	echo "signoff/pending:"
+	@echo "signoff/pending:"
 	cat signoff/pending
 
 check:
-	stage() { local name=$$1; shift; local start=$$(date +%s); "$$@"; echo "stage $$name: $$(( $$(date +%s) - start )) s"; }
+	@stage() { local name=$$1; shift; local start=$$(date +%s); "$$@"; echo "stage $$name: $$(( $$(date +%s) - start )) s"; }
 	stage unit $(MAKE) --no-print-directory unit
 	stage pytest $(MAKE) --no-print-directory pytest
 	stage views $(MAKE) --no-print-directory all

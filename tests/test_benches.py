@@ -75,6 +75,10 @@ def run_deck(folder, deck, cell, params, corner="tt", temp=27, models=True, body
     (folder / "run.sp").write_text("\n".join(lines) + "\n" + text)
     result = subprocess.run([ngspice(), "-b", "run.sp"], cwd=folder, capture_output=True,
                             text=True, timeout=120, env=dict(os.environ, PDK=KIT))
+    tally = os.environ.get("FP_NGSPICE_TALLY")
+    if tally:
+        with open(tally, "a") as handle:
+            handle.write(f"{folder}\n")
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     return result.stdout
 
