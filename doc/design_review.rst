@@ -144,7 +144,7 @@ The change adds four rules for pulsed cells. A is a hold criterion on the stored
      - The bench now probes S as well as X, CLKDB and Z. signoff reads inner nets under a layout fault only where they are labelled in the top cell, and the stage-removal fault changes the layout. If these nets are not labelled, the fault's run ends in an ngspice error instead of a low margin.
      - medium
      - The fp_cpsff_1 recipe labels X, S, Z and CLKDB in the top cell.
-     - No test yet.
+     - The recipe's probe labels, drawn on every build, and the unit tests cells.labels_probes and cells.refuses_missing_probe. No layout fault is an entry yet, so no run has probed them under one.
    * - C
      - margin_pct takes the lesser of the two margins, but the rising margin was the lesser at all ten probed points (tt 27 C, ss 125 C, sf 125 C, ff -40 C and ss -40 C, each at 20 ps and 300 ps). The falling side of the minimum has never been exercised.
      - low

@@ -235,6 +235,17 @@ Outcome build_one(const netlist::Subckt& circuit, const place::Placement& placem
     cell.add_label(layer::metal1_label, {cx, cy}, strip.net);
     labelled.insert(strip.net);
   }
+  // a label keeps an inner net's name in the extracted netlist, also under a layout fault
+  for (const auto& net : placement.probes) {
+    auto found = metal1.find(net);
+    if (found == metal1.end() || found->second.empty()) {
+      outcome.failures.push_back("probe " + net + " has no Metal1 to carry its label");
+      continue;
+    }
+    const Rect& r = found->second.front();
+    cell.add_label(layer::metal1_label,
+                   {(r.x0 + r.x1) / 2 / geo::kGrid * geo::kGrid, (r.y0 + r.y1) / 2 / geo::kGrid * geo::kGrid}, net);
+  }
   for (const auto& port : circuit.ports) {
     if (!power(port) && !labelled.count(port)) {
       outcome.failures.push_back("port " + port + " has no pin in the recipe");

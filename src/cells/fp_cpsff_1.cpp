@@ -15,6 +15,7 @@ std::vector<place::Recipe> fp_cpsff_1() {
       {"XL1N", "XL1P"}, {"XON", "XOP"},   {"XI1N", "XI1P"},
   };
   x_over_n1.pins = {{"CLK", "XC1N", true}, {"D", "XN1", true}, {"Q", "XON", false}};
+  x_over_n1.probes = {"X", "S", "Z", "CLKDB"};
 
   // P1 over the tail device, the input inverter between the two data devices
   place::Recipe x_over_n4 = x_over_n1;

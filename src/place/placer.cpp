@@ -761,7 +761,9 @@ void Placement::draw_gates(const std::vector<Coord>& pad_rows, std::vector<Rect>
 
 Placement place(const netlist::Subckt& circuit, const Recipe& recipe, const Frame& frame) {
   if (recipe.columns.empty()) throw RecipeError("recipe has no columns");
-  return Placer(circuit, recipe, frame).run();
+  Placement placement = Placer(circuit, recipe, frame).run();
+  placement.probes = recipe.probes;
+  return placement;
 }
 
 }  // namespace place

@@ -46,6 +46,7 @@ struct Recipe {
   std::string cell;
   std::vector<Column> columns;
   std::vector<PinHint> pins;
+  std::vector<std::string> probes;  // inner nets labelled on Metal1 for benches to probe
   int max_contacts = 0;  // contacts in one diffusion slot, 0 for as many as fit
 };
 
@@ -131,6 +132,7 @@ struct Placement {
   std::vector<Rect> contacts;
   std::vector<Strip> strips;
   std::vector<std::string> nets;  // every net that reaches a contact, sorted
+  std::vector<std::string> probes;
 
   // poly and gate contacts once the pad rows are known (one row per gate)
   void draw_gates(const std::vector<Coord>& pad_rows, std::vector<Rect>& poly, std::vector<Rect>& cuts) const;

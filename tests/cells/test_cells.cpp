@@ -63,6 +63,41 @@ void draws_buffer() {
   }
 }
 
+void labels_probes() {
+  auto circuit = parse(kBuffer);
+  geo::Library library("t");
+  lef::Macro macro;
+  auto recipe = buffer({{"XN1", "XP1"}, {"XN2", "XP2"}});
+  recipe.probes = {"B"};
+  auto outcome = cells::build(circuit, {recipe}, library, macro);
+  CHECK(outcome.ok);
+  bool found = false;
+  for (const auto& label : library.find("t_buf")->labels()) {
+    if (label.text != "B") continue;
+    found = true;
+    CHECK(label.layer == cells::layer::metal1_label);
+    bool on_metal = false;
+    for (const auto& r : outcome.metal1.at("B")) {
+      on_metal |= r.x0 <= label.at.x && label.at.x <= r.x1 && r.y0 <= label.at.y && label.at.y <= r.y1;
+    }
+    CHECK(on_metal);
+  }
+  CHECK(found);
+  // the abstract keeps only the ports
+  CHECK(macro.pins.size() == 4);
+}
+
+void refuses_missing_probe() {
+  auto circuit = parse(kBuffer);
+  geo::Library library("t");
+  lef::Macro macro;
+  auto recipe = buffer({{"XN1", "XP1"}, {"XN2", "XP2"}});
+  recipe.probes = {"NOSUCH"};
+  auto outcome = cells::build(circuit, {recipe}, library, macro);
+  CHECK(!outcome.ok);
+  CHECK(library.find("t_buf") == nullptr);
+}
+
 void falls_back() {
   auto circuit = parse(kBuffer);
   geo::Library library("t");
@@ -105,6 +140,8 @@ void gives_up() {
 
 int main(int argc, char** argv) {
   return check::run({{"draws_buffer", draws_buffer},
+                     {"labels_probes", labels_probes},
+                     {"refuses_missing_probe", refuses_missing_probe},
                      {"falls_back", falls_back},
                      {"recipe_mismatch", recipe_mismatch},
                      {"gives_up", gives_up}},

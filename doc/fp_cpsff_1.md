@@ -126,6 +126,6 @@ benches/pulse_cpsff_1.sp clocks the cell at 250 MHz with the edges at 1, 5 and 9
 
 benches/keeper_cpsff_1.sp has two instances of the cell. xhold has D and CLK tied high and CLKDB forced high by a voltage source on its inner net xhold.clkdb, and x_low_pct is its X at the DC operating point. The latch state does not enter this figure, because N2 is off while D is high. restore_ns is measured on xdut, which is clocked normally and captures a 1, from CLKDB falling through 50% of VDD to the last rise of X through 90% of VDD.
 
-The benches probe X, S and CLKDB and force CLKDB by their schematic names. Under a layout fault signoff keeps only the names labelled in the top cell, so the layout should carry labels on X, S and CLKDB.
+The benches probe X, S and CLKDB and force CLKDB by their schematic names. Under a layout fault signoff keeps only the names labelled in the top cell, so the recipe labels X, S, Z and CLKDB on Metal1 in the top cell.
 
 tests/test_benches.py runs both benches on behavioural stand-ins (tests/cases/standin_pulse.spice and tests/cases/standin_keeper.spice) whose figures are known in advance. It also recomputes the pulse width, the capture times and the margins from pulse_cpsff_1.dat at tt 27 C with a 20 ps slew and at ss 125 C with a 0.3 ns slew, and compares the operating-point X level with the end of a 30 ns transient under the same forced inputs at tt 27 C and sf -40 C.
