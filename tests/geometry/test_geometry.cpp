@@ -8,6 +8,7 @@
 #include <string>
 #include <vector>
 
+#include "check.h"
 #include "geometry.h"
 
 using geo::Cell;
@@ -20,42 +21,6 @@ using geo::Rect;
 using geo::Transform;
 
 namespace {
-
-int failures = 0;
-
-void check(bool condition, const char* text, int line) {
-  if (!condition) {
-    std::fprintf(stderr, "  line %d: %s\n", line, text);
-    ++failures;
-  }
-}
-
-// plain assert is compiled out in the Release build, so the checks count failures themselves
-#define CHECK(condition) check((condition), #condition, __LINE__)
-#define CHECK_THROWS(Error, body) check(throws<Error>([&] { body; }), "throws " #Error ": " #body, __LINE__)
-#define CHECK_ACCEPTS(body) check(accepts([&] { body; }), "accepts: " #body, __LINE__)
-
-template <typename Error, typename Body>
-bool throws(Body body) {
-  try {
-    body();
-  } catch (const Error&) {
-    return true;
-  } catch (...) {
-    return false;
-  }
-  return false;
-}
-
-template <typename Body>
-bool accepts(Body body) {
-  try {
-    body();
-  } catch (...) {
-    return false;
-  }
-  return true;
-}
 
 const Layer metal1{8, 0};
 const Layer metal1_text{8, 25};
@@ -357,31 +322,4 @@ const std::map<std::string, std::function<void()>> cases = {
 
 }  // namespace
 
-int main(int argc, char** argv) {
-  std::vector<std::string> names;
-  for (int i = 1; i < argc; ++i) names.push_back(argv[i]);
-  if (names.empty()) {
-    for (const auto& entry : cases) names.push_back(entry.first);
-  }
-
-  int failed_cases = 0;
-  for (const auto& name : names) {
-    auto found = cases.find(name);
-    if (found == cases.end()) {
-      std::fprintf(stderr, "no case named %s\n", name.c_str());
-      return 2;
-    }
-    int before = failures;
-    try {
-      found->second();
-    } catch (const std::exception& error) {
-      std::fprintf(stderr, "  unexpected exception: %s\n", error.what());
-      ++failures;
-    }
-    bool passed = failures == before;
-    std::printf("%s %s\n", passed ? "ok    " : "FAILED", name.c_str());
-    if (!passed) ++failed_cases;
-  }
-  std::printf("%zu passed, %d failed\n", names.size() - failed_cases, failed_cases);
-  return failed_cases ? 1 : 0;
-}
+int main(int argc, char** argv) { return check::run(cases, argc, argv); }

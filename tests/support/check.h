@@ -30,6 +30,16 @@ bool throws(Body body) {
   return false;
 }
 
+template <typename Body>
+bool accepts(Body body) {
+  try {
+    body();
+  } catch (...) {
+    return false;
+  }
+  return true;
+}
+
 // runs the named cases, or all of them; the exit status counts failed cases
 inline int run(const std::map<std::string, std::function<void()>>& cases, int argc, char** argv) {
   std::vector<std::string> names;
@@ -62,4 +72,5 @@ inline int run(const std::map<std::string, std::function<void()>>& cases, int ar
 
 // plain assert is compiled out in the Release build
 #define CHECK(condition) check::expect((condition), #condition, __LINE__)
+#define CHECK_ACCEPTS(body) check::expect(check::accepts([&] { body; }), "accepts: " #body, __LINE__)
 #define CHECK_THROWS(Error, body) check::expect(check::throws<Error>([&] { body; }), "throws " #Error ": " #body, __LINE__)
