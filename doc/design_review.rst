@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The plan was reviewed before design work. Each finding is listed with its failing case, its severity, the fix now in the plan, and the test or run that covers it. A cover that does not exist yet is named as such, and its part stands on signoff/pending.
+This table carries the findings of the project's design review of the plan and the cases raised on a second reading of it. Each finding is listed with its failing case, its severity, the fix now in the plan, and the test or run that covers it. A cover that does not exist yet is named as such, and its part stands on signoff/pending.
 
 Findings of the plan review
 ---------------------------
@@ -99,7 +99,7 @@ Four cases were raised by reading the plan and the specification. Each was run o
 Review of the change
 --------------------
 
-The change adds four rules for pulsed cells. A is a hold criterion on the stored value. B is a least clock period written as min_period. C is a capture margin that covers storing a 0. D is a clock slew taken from 20% to 80% with a CLK max_transition of exactly 0.3 ns. Failing cases were worked through each rule with ngspice probes on the kit's models, one thread a run. The probes used cells/fp_cpsff_1.spice and benches/pulse_cpsff_1.sp as they stood. That cell is not sized yet and its capture margin is negative at every probed point, so the figures below show mechanisms and not final values. Each variant changed one thing: P1 1.8 um long (X restores 2.03 ns after the pulse at ss 125 C, at the restore row's limit), N1 or N2 150 nm wide and 3 um long, or the chain one inverter pair shorter, as in the planted fault. OpenSTA 3.1.0 and Yosys were run on a small hand-written Liberty. The probe decks are scratch files and are not in the repository.
+The four fixes above change the plan, so the change was worked through by a reviewer who had no part in it and was given the requirements, the plan and the change. The review ran while the pulse bench and the schematic of fp_cpsff_1 were being written, not before, so some figures below were taken on an unfinished cell. The change adds four rules for pulsed cells. A is a hold criterion on the stored value. B is a least clock period written as min_period. C is a capture margin that covers storing a 0. D is a clock slew taken from 20% to 80% with a CLK max_transition of exactly 0.3 ns. Failing cases were worked through each rule with ngspice probes on the kit's models, one thread a run. The probes used cells/fp_cpsff_1.spice and benches/pulse_cpsff_1.sp as they stood. That cell is not sized yet and its capture margin is negative at every probed point, so the figures below show mechanisms and not final values. Each variant changed one thing: P1 1.8 um long (X restores 2.03 ns after the pulse at ss 125 C, at the restore row's limit), N1 or N2 150 nm wide and 3 um long, or the chain one inverter pair shorter, as in the planted fault. OpenSTA 3.1.0 and Yosys were run on a small hand-written Liberty. The probe decks are scratch files and are not in the repository.
 
 .. list-table::
    :header-rows: 1
