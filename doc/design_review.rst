@@ -139,7 +139,7 @@ The four fixes above change the plan, so the change was worked through by a revi
      - A missed capture does not print a negative margin. The falling capture needs Q high from the rising one, and the rising one needs Q low from the first edge, so one miss leaves a later crossing that cannot be measured. With N1 weakened, s_fall and q_fall failed and margin_pct printed "failed". With N2 weakened, q_rise failed and margin_pct printed -100 from a run with failed measures in use, which signoff voids. With the chain one pair shorter, tt, ss, sf and ff at -40 C and 0.3 ns printed "failed" (five failed measures each), while ss 125 C printed -154% and -893%. The planted fault's run therefore holds void points, and a crash is no catch.
      - high
      - Force each crossing in either state (drive the substitute node to the far rail first, then across the threshold). End the run after the last forced time, which is now equal to tstop. Let margin_pct depend only on measures that always exist.
-     - No test yet.
+     - The bench now forces every watched crossing half a period after the edge. test_pulse_bench_fails_a_missed_capture and test_pulse_bench_reads_x_resting_above_the_threshold_as_late in tests/test_benches.py run the bench on a behavioural stand-in with missed and late captures. The planted fault itself is not an entry yet.
    * - C
      - The bench now probes S as well as X, CLKDB and Z. signoff reads inner nets under a layout fault only where they are labelled in the top cell, and the stage-removal fault changes the layout. If these nets are not labelled, the fault's run ends in an ngspice error instead of a low margin.
      - medium
@@ -149,7 +149,7 @@ The four fixes above change the plan, so the change was worked through by a revi
      - margin_pct takes the lesser of the two margins, but the rising margin was the lesser at all ten probed points (tt 27 C, ss 125 C, sf 125 C, ff -40 C and ss -40 C, each at 20 ps and 300 ps). The falling side of the minimum has never been exercised.
      - low
      - Add a test netlist in tests/cases with N2 narrowed until the falling margin is the lesser, beside one where the rising margin is.
-     - No test yet.
+     - test_pulse_bench_takes_the_later_event_and_the_lesser_margin runs the bench on a behavioural stand-in (tests/cases/standin_pulse.spice) with the falling margin the lesser in one case and the rising one in others. No transistor netlist with a slow falling capture is in tests/cases yet.
    * - D
      - Nothing holds the block's clock slew at a pulsed CLK pin to 0.3 ns. signoff's 0.15 ns clock slew limit belongs to its block checks, and this library's configuration runs only the routed DRC and LVS on the block. block/sta.tcl checks setup, hold and, with B, the period. On the current schematic at ff -40 C, X reached 7.5% of VDD 121 ps after the edge at a 0.3 ns slew, but stayed above it through the half period at 0.45 ns.
      - medium
