@@ -118,7 +118,9 @@ The two faults of this cell are not [[fault]] entries yet. They were simulated o
 | one pulse-delay stage removed | XC3 and XC4 removed, XC5 driven from CLKD2 | pulse_cpsff_1.margin_pct at ss 125 C | -1434.6% at 20p (pulse 130 ps), -818.2% at 300p (pulse 218 ps), so the row fails |
 | always-on pull-up widened | XP1 1.80 um wide (two fingers of 0.90 um), L unchanged | keeper_cpsff_1.x_low_pct at -40 C | 15.11% (tt), 16.79% (ss), 20.26% (sf), so the row fails |
 
-With one stage removed X never falls below 7.5% of VDD inside the pulse, so the capture is read as complete half a period after the edge and the margin is strongly negative. The same devices removed from the extracted netlist, with its wiring left in place, gave -19.2% at 20p and -13.1% at 300p at ss 125 C. The widened P1 does not touch the chain, so its figures hold for the present sizing. The stage-removal figures must be taken again with XC4P at 0.40 um when the fault entry is written. The chain is not uniform, because XC4P carries most of its delay, so the patch has to name the pair it removes. Removing the inner pair XC3 and XC4 takes the long device with it, and removing XC1 and XC2 shortens the pulse by two short inverter delays only, which may leave the row passing.
+With one stage removed X never falls below 7.5% of VDD inside the pulse, so the capture is read as complete half a period after the edge and the margin is strongly negative. The same devices removed from the extracted netlist, with its wiring left in place, gave -19.2% at 20p and -13.1% at 300p at ss 125 C. The widened P1 does not touch the chain, so its figures hold for the present sizing.
+
+With XC4P at 0.40 um the stage removal was taken again on a drawn and extracted cell: the schematic and the recipe of a scratch copy lost XC3 and XC4, cellgen drew it (11.04 um wide), `signoff extract` extracted it and `signoff sim ... pulse_cpsff_1 --corner C` ran it. The capture margin was -10.6% at 20p and -7.5% at 300p at ss 125 C (pulse 263 ps and 372 ps against captures of 290 ps and 400 ps), and negative at every point of tt, ss and sf, so the row fails. The chain is not uniform, because XC4P carries much of its delay, so the fault patch has to name the pair it removes. Removing the outer pair XC1 and XC2 instead (XC3 then driven by CLK) could not be judged, because cellgen did not route that variant (the same notch on DB as the listed router misses).
 
 ## Benches
 
