@@ -11,7 +11,7 @@
 namespace {
 
 // columns and pins from a text file instead of the compiled recipe, to try other orders:
-// "column N P" ("-" for none), "pin NET DEVICE gate|diffusion", "contacts N"
+// "column N P" ("-" for none), "pin NET DEVICE gate|diffusion", "probe NET", "contacts N"
 place::Recipe read_recipe(const std::string& path, const std::string& cell) {
   std::ifstream in(path);
   if (!in) throw std::runtime_error("cannot read " + path);
@@ -29,6 +29,8 @@ place::Recipe read_recipe(const std::string& path, const std::string& cell) {
       recipe.columns.push_back({a == "-" ? "" : a, b == "-" ? "" : b});
     } else if (key == "pin" && (words >> a >> b >> c) && (c == "gate" || c == "diffusion")) {
       recipe.pins.push_back({a, b, c == "gate"});
+    } else if (key == "probe" && (words >> a)) {
+      recipe.probes.push_back(a);
     } else if (key == "contacts" && (words >> recipe.max_contacts)) {
     } else {
       throw std::runtime_error(path + ":" + std::to_string(number) + ": cannot read '" + line + "'");
