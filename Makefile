@@ -18,17 +18,25 @@ CELLGEN := $(CMAKE_DIR)/src/apps/cellgen
 GDS := $(DRAWN:%=build/gds/%.gds)
 LEF := $(DRAWN:%=build/lef/%.lef)
 
-.PHONY: all generator views check unit pytest signoff pending rules clean
+.PHONY: all generator tests-built fresh views check unit pytest signoff pending rules clean
 
 all: $(GDS) $(LEF)
 
 generator:
 	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(CMAKE_DIR) -j $(JOBS) --target cellgen
+
+tests-built: generator
 	cmake --build $(CMAKE_DIR) -j $(JOBS)
 
 build/gds/%.gds build/lef/%.lef: cells/%.spice generator
 	mkdir -p build/gds build/lef
 	$(CELLGEN) $* --schematic cells/$*.spice --gds build/gds/$*.gds --lef build/lef/$*.lef
+
+# a build from scratch, for copies of the project whose build folder names another source tree
+fresh:
+	rm -rf $(CMAKE_DIR)
+	$(MAKE) --no-print-directory all
 
 views: all
 	mkdir -p lef
@@ -41,7 +49,7 @@ $(PY):
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --disable-pip-version-check pytest gdstk klayout
 
-unit: generator
+unit: tests-built
 	ctest --test-dir $(CMAKE_DIR) --output-on-failure -j $(JOBS)
 
 pytest: $(PY) generator

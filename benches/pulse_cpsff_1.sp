@@ -20,7 +20,7 @@ xdut D CLK Q VDD VSS fp_cpsff_1
 * each watched node is held on its old side until the clock ramp starts and forced
 * across half a period later, so every crossing exists and a missed capture reads late
 bclkdbrise clkdbrise 0 v = time < watch2 ? v(VDD) : time < edge2+late ? v(xdut.clkdb) : 0
-bxrise xrise 0 v = time < watch2 ? v(VDD) : time < edge2+late ? v(xdut.x) : 0
+bsbrise sbrise 0 v = time < watch2 ? v(VDD) : time < edge2+late ? v(xdut.sb) : 0
 bqrise qrise 0 v = time < watch2 ? 0 : time < edge2+late ? v(Q) : v(VDD)
 bclkdbfall clkdbfall 0 v = time < watch3 ? v(VDD) : time < edge3+late ? v(xdut.clkdb) : 0
 bsfall sfall 0 v = time < watch3 ? v(VDD) : time < edge3+late ? v(xdut.s) : 0
@@ -31,7 +31,7 @@ bqfall qfall 0 v = time < watch3 ? v(VDD) : time < edge3+late ? v(Q) : 0
 * D rising, Q was 0
 .meas tran clk_rise when v(CLK)={vdd/2} rise=1 td={watch2-100p}
 .meas tran clkdb_rise when v(clkdbrise)={vdd/2} fall=1 td={watch2-100p}
-.meas tran x_rise when v(xrise)={0.075*vdd} fall=1 td={watch2-100p}
+.meas tran sb_rise when v(sbrise)={0.1*vdd} fall=1 td={watch2-100p}
 .meas tran q_rise when v(qrise)={vdd/2} rise=1 td={watch2-100p}
 
 * D falling, Q was 1
@@ -40,21 +40,19 @@ bqfall qfall 0 v = time < watch3 ? v(VDD) : time < edge3+late ? v(Q) : 0
 .meas tran s_fall when v(sfall)={vdd/2} fall=1 td={watch3-100p}
 .meas tran q_fall when v(qfall)={vdd/2} fall=1 td={watch3-100p}
 
-* slew actually applied, and S disturbed by D rising while CLK is high
-.meas tran clk_low when v(CLK)={0.2*vdd} rise=1 td={watch2-100p}
-.meas tran clk_high when v(CLK)={0.8*vdd} rise=1 td={watch2-100p}
+* S disturbed by D rising while CLK is high
 .meas tran s_bump max v(xdut.s) from={d_rise} to={watch2}
+.meas tran x_bottom min v(xdut.x) from={watch2} to={edge2+late}
 
 .meas tran q_before_rise find v(Q) at={watch2}
 .meas tran q_after_rise find v(Q) at={watch3}
 .meas tran q_after_fall find v(Q) at={tstop-10p}
 
-.meas tran clk_slew_ps param='(clk_high-clk_low)*1e12'
-.meas tran clk_slew_error_pct param='(clk_slew_ps-clk_slew*1e12)/(clk_slew*1e12)*100'
 .meas tran s_bump_pct param='s_bump/vdd*100'
+.meas tran x_bottom_pct param='x_bottom/vdd*100'
 .meas tran pw_ps param='(clkdb_rise-clk_rise)*1e12'
 .meas tran pw_fall_ps param='(clkdb_fall-clk_fall)*1e12'
-.meas tran t_rise_ps param='(max(x_rise, q_rise)-clk_rise)*1e12'
+.meas tran t_rise_ps param='(max(sb_rise, q_rise)-clk_rise)*1e12'
 .meas tran t_fall_ps param='(max(s_fall, q_fall)-clk_fall)*1e12'
 .meas tran captured_rise param='(q_before_rise < vdd/2) * (q_after_rise > vdd/2)'
 .meas tran captured_fall param='(q_after_rise > vdd/2) * (q_after_fall < vdd/2)'
@@ -66,7 +64,7 @@ bqfall qfall 0 v = time < watch3 ? v(VDD) : time < edge3+late ? v(Q) : 0
 set wr_singlescale
 set wr_vecnames
 run
-wrdata pulse_cpsff_1.dat v(CLK) v(xdut.clkdb) v(xdut.x) v(xdut.s) v(Q)
+wrdata pulse_cpsff_1.dat v(CLK) v(xdut.clkdb) v(xdut.x) v(xdut.s) v(xdut.sb) v(Q)
 quit
 .endc
 

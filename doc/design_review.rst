@@ -1,10 +1,12 @@
 Design review table
 ===================
 
-This table carries the findings of the project's design review of the plan and the cases raised on a second reading of it. Each finding is listed with its failing case, its severity, the fix now in the plan, and the test or run that covers it. A cover that does not exist yet is named as such, and its part stands on signoff/pending.
+This table carries the findings of the design review of finch-pulse and of its change for the conditional discharge of fp_cpsff_1, the cases raised on a second reading of the specification, and the failing cases worked through the pulsed-cell rules that those cases added. Each entry gives its failing case, its severity, the fix that now applies, and the test or run that covers it. A cover that does not exist yet is named as such. signoff/pending lists the parts that are not built.
 
-Findings of the plan review
----------------------------
+Findings of the design review
+-----------------------------
+
+The design review was made before any design work. Its figures come from small ngspice runs (a model of node X and its chain, the kit's sg13g2_dfrbp_1 and the kit's inverters) and from timings of signoff and OpenROAD-flow-scripts. Those decks are not kept, so the figures of these failing cases cannot be rerun from the repository.
 
 .. list-table::
    :header-rows: 1
@@ -39,12 +41,12 @@ Findings of the plan review
      - The signoff stage came to about 30 minutes on two cores against 25.
      - medium
      - Energy benches at tt only, 16-cycle patterns at a 20 ps step, and a 28 minute signoff budget.
-     - The CI stage report of the signoff stage's time. The energy benches do not exist yet.
+     - The CI stage report of the signoff stage's time. The energy bench of fp_cpsff_1 is written, and those of the other cells are not.
    * - 6
      - With the margin taken to X at half the supply, one pulse-delay stage fewer still left 51% margin at ss 125 C, so the planted fault passed.
      - high
-     - The margin is taken to the completed capture (X below 7.5% of VDD and Q past 50%), at least 20% at the worst corner and slew.
-     - The capture margin row of fp_cpsff_1 at every corner in CI. The stage-removal fault entry does not exist yet (build order 2).
+     - The margin is taken to the completed capture, at least 20% at the worst corner and slew. The completion first set here (X below 7.5% of VDD and Q past 50%) is replaced by that of finding 11.
+     - The capture margin row cpsff_1_capture_margin of fp_cpsff_1 at every corner in CI, and the stage_removed fault entry, which must fail that row.
    * - 7
      - The hold of a pulsed cell is close to its pulse width, so CLK to Q less hold is negative, against a binding row of +10 ps.
      - high
@@ -58,13 +60,50 @@ Findings of the plan review
    * - 9
      - P1 four times wider left X at 10.4% to 10.9% of VDD, under the old 15% limit, so the fault was not caught.
      - medium
-     - The X limit is 7.5% of VDD at an operating point, and a restore row (X above 90% within 2.0 ns) bounds P1 from below.
-     - The X discharge and X restore rows of fp_cpsff_1 in CI. The widened-P1 fault entry does not exist yet (build order 2).
+     - The X limit of the specification is 7.5% of VDD at an operating point, and a restore row (X above 90% within 2.0 ns) bounds P1 from below.
+     - The X discharge and X restore rows of fp_cpsff_1 in CI, and the wide_p1 fault entry (XP1 four times wider), which must fail cpsff_1_x_discharge.
 
-Cases from the second reading of the plan
------------------------------------------
+Findings on the conditional discharge
+-------------------------------------
 
-Four cases were raised by reading the plan and the specification. Each was run on the schematic of fp_cpsff_1 as it stood during sizing (probe decks outside the repository, described with the review of the change below).
+fp_cpsff_1 has XN5, an nMOS gated by SB in series between X and N1 (in the order X, XN5, W, XN1, Z), 0.74 um wide like N1. This is the conditional discharge of Comparative Analysis of Low Power Sequential Elements, section 3, so X is not discharged while D and Q both stay high. benches/energy_cpsff_1.sp compares the energy per cycle of the cell with that of sg13g2_dfrbp_1 (ratio_idle and ratio_25) and carries the project's own row cpsff_1_energy_high_over_low.
+
+The design review worked cases through this change with ngspice runs of the extracted fp_cpsff_1 with the SB device added to its netlist. Those decks are not kept, so the figures below cannot be rerun from the repository. The runs found no failing case in the energy definition, a D glitch inside the pulse, SB switching inside the pulse, charge sharing at ff 125 C, the ss 150 C corner or the budget of the energy bench. The design review gives findings 10 to 13 no severity, and the severities below follow the scale of findings 1 to 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 10
+     - The keeper bench held D high on its restore instance from time zero. With the SB device, the power-up state that ngspice found stored S = 1 at -40 C at tt, ss, sf and ff, so SB was low and X never fell. restore_ns read -0.40 ns (tt), -0.65 ns (ss), -0.50 ns (sf) and -0.29 ns (ff), which failed the 2.0 ns row on a good cell.
+     - high
+     - The restore instance stores a 0 at a first clock edge and then captures a 1. No initial condition is set on an inner net.
+     - The X restore row cpsff_1_x_restore of fp_cpsff_1 at tt, ss and sf in CI.
+   * - 11
+     - At ff 125 C with a 0.3 ns clock slew, SB fell at 184 ps and turned XN5 off, so X bottomed at 8.25% of VDD and never reached the 7.5% threshold, although Q crossed 50% at 200 ps of a 374 ps pulse. The margin read -435.6% on a cell that captured. At the CI corners X only just got under the threshold (5.2% at sf 125 C and 0.3 ns).
+     - high
+     - A rising capture is complete when Q has crossed 50% of VDD and SB is below 10% of VDD. A falling capture is complete when S and Q have crossed 50%, as before. The X level is held by the X discharge row alone, and the stage-removal fault is judged under this definition.
+     - The capture margin row cpsff_1_capture_margin of fp_cpsff_1 at every corner in CI, and the stage_removed fault entry (XC3 and XC4 removed in schematic and recipe), which must fail that row.
+   * - 12
+     - The X operating point forced SB on the instance xhold. Under a layout fault signoff keeps only the nets labelled in the top cell, and the recipe labelled X, S, Z and CLKDB. With SB unlabelled the source connected to nothing, and X read 49% (tt) and 88% (ff) of VDD at -40 C with P1 at its normal width, so the widened-P1 fault was caught without P1 being tested.
+     - medium
+     - SB is labelled on Metal1 in the top cell beside X, S, Z and CLKDB. The keeper bench forces CLKDB and SB high on xhold and prints its output QH as qh_pct, and the project's own row cpsff_1_hold_forced holds qh_pct to at most 10% of VDD, which shows that the force took effect. With SB forced, P1 four times wider read 18.9% to 28.6% of VDD against the specification's 7.5%.
+     - cpsff_1_hold_forced (keeper_cpsff_1.qh_pct), the X discharge row cpsff_1_x_discharge and the wide_p1 fault entry, which must fail cpsff_1_x_discharge. In tests/test_benches.py, test_x_stays_high_with_the_conditional_device_held_off holds SB low on xhold and must read X near VDD, and test_qh_shows_a_force_that_missed_its_net moves the SB force to a net the cell does not have and must read QH high.
+   * - 13
+     - The chain was sized with 1.25 to 1.54 fF of wiring on each chain net. With that wiring and the wiring of CLK scaled to 40%, the pulse at tt -40 C with 0.3 ns fell to 316 ps against a 321 ps capture (-1.75%), at ff -40 C to 210 ps against 218 ps (-3.6%), and at sf -40 C the margin was 0.01%. Sizing the chain again then changes the lines that the stage-removal patch edits. At ss 125 C that fault is caught only if the removed pair carries more than about 42% of the pulse, so a seventh inverter would let it escape where a longer XC4P would not.
+     - high
+     - The chain is sized again on the compacted cell in the same step as the compaction, and both fault patches are made again for the new netlist. If the stage-removal fault then escapes, the miss is listed on signoff/pending with its figures, and the design is not weakened to catch it.
+     - Not built yet. The placer that packs the cell (diffusion sharing and short clock nets) comes next, with the chain sized again on the compacted cell and both fault patches made again. The capture margin rows at tt, ss and sf in CI and the faults check will cover it then, and the ff -40 C row will run under ``make corners`` once that configuration is written.
+
+Cases from a second reading of the specification
+-------------------------------------------------
+
+Four cases were raised on a second reading of the specification and of the pulsed-cell rules as they then stood. Each was run with ngspice on the schematic of fp_cpsff_1 before it was sized, in the runs described in the next section. Those decks are not kept, so the figures of these cases cannot be rerun from the repository.
 
 .. list-table::
    :header-rows: 1
@@ -94,12 +133,12 @@ Four cases were raised by reading the plan and the specification. Each was run o
      - A clock source with a 300 ps rise time is only 180 ps from 20% to 80%, while a Liberty max_transition of 0.3 ns allows a 500 ps ramp.
      - medium
      - clk_slew is the 20% to 80% time and benches ramp their clock over clk_slew/0.6. The CLK max_transition of every pulsed cell is exactly 0.3 ns.
-     - The bench's printed clk_slew_ps, held to the parameter by the project's own row cpsff_1_clock_edge. The max_transition rule waits for the Liberty writer (plan:case:max_transition).
+     - Each bench defines its clock ramp as clk_slew/0.6 in the deck. The project's own row cpsff_1_clock_edge measured that ramp and could not fail, so it is removed. The risk it was meant to cover, a characterisation deck that ramps over the index value instead of the slew over 0.6, belongs to the deck writer's unit test on a written deck, which is not built yet (plan:review:deck_ramp). The max_transition rule waits for the Liberty writer (plan:case:max_transition).
 
-Review of the change
---------------------
+Cases worked through the pulsed-cell rules
+------------------------------------------
 
-The four fixes above change the plan, so the change was worked through by a reviewer who had no part in it and was given the requirements, the plan and the change. The review ran while the pulse bench and the schematic of fp_cpsff_1 were being written, not before, so some figures below were taken on an unfinished cell. The change adds four rules for pulsed cells. A is a hold criterion on the stored value. B is a least clock period written as min_period. C is a capture margin that covers storing a 0. D is a clock slew taken from 20% to 80% with a CLK max_transition of exactly 0.3 ns. Failing cases were worked through each rule with ngspice probes on the kit's models, one thread a run. The probes used cells/fp_cpsff_1.spice and benches/pulse_cpsff_1.sp as they stood. That cell is not sized yet and its capture margin is negative at every probed point, so the figures below show mechanisms and not final values. Each variant changed one thing: P1 1.8 um long (X restores 2.03 ns after the pulse at ss 125 C, at the restore row's limit), N1 or N2 150 nm wide and 3 um long, or the chain one inverter pair shorter, as in the planted fault. OpenSTA 3.1.0 and Yosys were run on a small hand-written Liberty. The probe decks are scratch files and are not in the repository.
+The four fixes above add four rules for pulsed cells. A is a hold criterion on the stored value. B is a least clock period written as min_period. C is a capture margin that covers storing a 0. D is a clock slew taken from 20% to 80% with a CLK max_transition of exactly 0.3 ns. Failing cases were worked through each rule with ngspice runs on the kit's models, one thread a run, while the pulse bench and the schematic of fp_cpsff_1 were being written. The runs used cells/fp_cpsff_1.spice and benches/pulse_cpsff_1.sp as they stood then. That cell was not sized yet and its capture margin was negative at every point run, so the figures below show mechanisms and not final values. Each variant changed one thing: P1 1.8 um long (X restores 2.03 ns after the pulse at ss 125 C, at the restore row's limit), N1 or N2 150 nm wide and 3 um long, or the chain one inverter pair shorter, as in the planted fault. OpenSTA 3.1.0 and Yosys were run on a small Liberty file written for these runs. The decks, the variants and that Liberty file are not kept, so no figure of this section can be rerun from the repository.
 
 .. list-table::
    :header-rows: 1
@@ -111,12 +150,12 @@ The four fixes above change the plan, so the change was worked through by a revi
      - fix
      - covered by
    * - A
-     - The D equal to Q trials add 108 hold trials for each pulsed cell and corner (rise and fall, 3 by 3 points, six trials each). The window to X restore also adds up to about 0.2 CPU-s to every hold trial, because a probe at ss 125 C cost about 0.1 CPU-s a simulated ns. For six pulsed cells at tt and ss this comes to about 970 CPU-s, 40% more than the 2,400 CPU-s of the characterisation stage, and the stage budgets of CI already add up to 60 minutes.
+     - The D equal to Q trials add 108 hold trials for each pulsed cell and corner (rise and fall, 3 by 3 points, six trials each). The window to X restore also adds up to about 0.2 CPU-s to every hold trial, because a run at ss 125 C cost about 0.1 CPU-s a simulated ns. For six pulsed cells at tt and ss this comes to about 970 CPU-s, 40% more than the 2,400 CPU-s of the characterisation stage, and the stage budgets of CI already add up to 60 minutes.
      - high
      - Judge both criteria in the same trial. End each trial when X has restored, not after a fixed 2 ns. Start each D equal to Q search from the D unequal to Q value so that it takes two trials where it is not the worst. Count these trials in the budget that is measured on fp_cpsff_1.
      - No test yet.
    * - A
-     - After a 0 is stored, nodes Z and TAIL stay low. When D rises later in the cycle, N1 shares X with them. With D rising 0.4 to 1.8 ns after the edge at sf 125 C, while CLK was still high, X fell to 36 to 37% of VDD and S rose to 0.31 V (29% of VDD). With D rising 150 ps after the edge at ss 125 C, S rose to 0.416 V (38.5% of VDD). For a stored 0 the hold window ends when the pulse closes, because X never fell, so no trial and no row sees this. Q held in every probe (tt at -40 and 27 C, ss at 125 C, sf at -40 and 125 C, ff at -40 C).
+     - After a 0 is stored, nodes Z and TAIL stay low. When D rises later in the cycle, N1 shares X with them. With D rising 0.4 to 1.8 ns after the edge at sf 125 C, while CLK was still high, X fell to 36 to 37% of VDD and S rose to 0.31 V (29% of VDD). With D rising 150 ps after the edge at ss 125 C, S rose to 0.416 V (38.5% of VDD). For a stored 0 the hold window ends when the pulse closes, because X never fell, so no trial and no row sees this. Q held in every run (tt at -40 and 27 C, ss at 125 C, sf at -40 and 125 C, ff at -40 C).
      - medium
      - Watch Q in every hold trial until the next storing edge. Let the pulse bench raise D in the high and in the low clock phase after a 0 is stored, and print the peak of S and whether Q held.
      - No test yet.
@@ -131,45 +170,45 @@ The four fixes above change the plan, so the change was worked through by a revi
      - block/sta.tcl runs ``report_check_types -min_period`` without -violators. The reader fails when the section has no row while a pulsed cell is in the netlist.
      - No test yet.
    * - B and D
-     - fp_detffg_1 clocks its flip-flop with a ckff pulse made at each clock edge, yet the plan counts it among the dual-edge cells, whose clock axis runs to 1.263 ns. Neither the 0.3 ns max_transition nor min_period applies to it, and its gating row names no clock slew. Finding 1 of the design review shows pulse generators failing on slow edges.
+     - fp_detffg_1 clocks its flip-flop with a ckff pulse made at each clock edge, yet the characterisation rules counted it among the dual-edge cells, whose clock axis runs to 1.263 ns. Neither the 0.3 ns max_transition nor min_period applied to it, and its gating row names no clock slew. Finding 1 of the design review shows pulse generators failing on slow edges.
      - medium
-     - Name the pulsed cells in the plan, with fp_detffg_1 among them for max_transition and min_period. The gating bench counts errors at a sharp edge and at 0.3 ns in one figure.
+     - Name the pulsed cells, with fp_detffg_1 among them for max_transition and min_period. The gating bench counts errors at a sharp edge and at 0.3 ns in one figure.
      - No test yet.
    * - C
      - A missed capture does not print a negative margin. The falling capture needs Q high from the rising one, and the rising one needs Q low from the first edge, so one miss leaves a later crossing that cannot be measured. With N1 weakened, s_fall and q_fall failed and margin_pct printed "failed". With N2 weakened, q_rise failed and margin_pct printed -100 from a run with failed measures in use, which signoff voids. With the chain one pair shorter, tt, ss, sf and ff at -40 C and 0.3 ns printed "failed" (five failed measures each), while ss 125 C printed -154% and -893%. The planted fault's run therefore holds void points, and a crash is no catch.
      - high
      - Force each crossing in either state (drive the substitute node to the far rail first, then across the threshold). End the run after the last forced time, which is now equal to tstop. Let margin_pct depend only on measures that always exist.
-     - The bench now forces every watched crossing half a period after the edge. test_pulse_bench_fails_a_missed_capture and test_pulse_bench_reads_x_resting_above_the_threshold_as_late in tests/test_benches.py run the bench on a behavioural stand-in with missed and late captures. The planted fault itself is not an entry yet.
+     - The bench now forces every watched crossing half a period after the edge. test_pulse_bench_fails_a_missed_capture and test_pulse_bench_reads_sb_resting_above_the_threshold_as_late in tests/test_benches.py run the bench on a behavioural stand-in with missed and late captures. The planted fault is the stage_removed fault entry, which must fail cpsff_1_capture_margin.
    * - C
      - The bench now probes S as well as X, CLKDB and Z. signoff reads inner nets under a layout fault only where they are labelled in the top cell, and the stage-removal fault changes the layout. If these nets are not labelled, the fault's run ends in an ngspice error instead of a low margin.
      - medium
-     - The fp_cpsff_1 recipe labels X, S, Z and CLKDB in the top cell.
-     - The recipe's probe labels, drawn on every build, and the unit tests cells.labels_probes and cells.refuses_missing_probe. No layout fault is an entry yet, so no run has probed them under one.
+     - The fp_cpsff_1 recipe labels X, S, SB, Z and CLKDB on Metal1 in the top cell (SB since finding 12).
+     - The recipe's probe labels, drawn on every build, and the unit tests cells.labels_probes and cells.refuses_missing_probe. The stage_removed and wide_p1 fault entries both change the layout, so the faults check probes these nets under a layout fault.
    * - C
-     - margin_pct takes the lesser of the two margins, but the rising margin was the lesser at all ten probed points (tt 27 C, ss 125 C, sf 125 C, ff -40 C and ss -40 C, each at 20 ps and 300 ps). The falling side of the minimum has never been exercised.
+     - margin_pct takes the lesser of the two margins, but the rising margin was the lesser at all ten points run (tt 27 C, ss 125 C, sf 125 C, ff -40 C and ss -40 C, each at 20 ps and 300 ps). The falling side of the minimum has never been exercised.
      - low
      - Add a test netlist in tests/cases with N2 narrowed until the falling margin is the lesser, beside one where the rising margin is.
      - test_pulse_bench_takes_the_later_event_and_the_lesser_margin runs the bench on a behavioural stand-in (tests/cases/standin_pulse.spice) with the falling margin the lesser in one case and the rising one in others. No transistor netlist with a slow falling capture is in tests/cases yet.
    * - D
-     - Nothing holds the block's clock slew at a pulsed CLK pin to 0.3 ns. signoff's 0.15 ns clock slew limit belongs to its block checks, and this library's configuration runs only the routed DRC and LVS on the block. block/sta.tcl checks setup, hold and, with B, the period. On the current schematic at ff -40 C, X reached 7.5% of VDD 121 ps after the edge at a 0.3 ns slew, but stayed above it through the half period at 0.45 ns.
+     - Nothing holds the block's clock slew at a pulsed CLK pin to 0.3 ns. signoff's 0.15 ns clock slew limit belongs to its block checks, and this library's configuration runs only the routed DRC and LVS on the block. block/sta.tcl checks setup, hold and, with B, the period. On the unsized schematic at ff -40 C, X reached 7.5% of VDD 121 ps after the edge at a 0.3 ns slew, but stayed above it through the half period at 0.45 ns.
      - medium
-     - block/sta.tcl reports max slew at every corner with a propagated clock, and fails on any pulsed CLK pin over its max_transition. OpenSTA 3.1.0 flags such a pin with ``report_check_types -max_slew`` (0.40 ns against 0.30 ns in a probe). The rise transition of the kit's buffers is 1.54 times longer at ss than at tt, so a tree built to 0.15 ns at tt (about 0.23 ns at ss) passes.
+     - block/sta.tcl reports max slew at every corner with a propagated clock, and fails on any pulsed CLK pin over its max_transition. OpenSTA 3.1.0 flags such a pin with ``report_check_types -max_slew`` (0.40 ns against 0.30 ns on the Liberty file written for these runs). The rise transition of the kit's buffers is 1.54 times longer at ss than at tt, so a tree built to 0.15 ns at tt (about 0.23 ns at ss) passes.
      - No test yet.
    * - D
-     - D sets the ramp rule for benches only. If the characterisation decks ramp over the index value itself, the Liberty's 0.3 ns point is simulated at 0.18 ns. The falling CLK to Q of the current schematic at ss 125 C is 259 ps at 0.18 ns and 296 ps at 0.3 ns, 12.5% apart.
+     - D sets the ramp rule for benches only. If the characterisation decks ramp over the index value itself, the Liberty's 0.3 ns point is simulated at 0.18 ns. The falling CLK to Q of the unsized schematic at ss 125 C is 259 ps at 0.18 ns and 296 ps at 0.3 ns, 12.5% apart.
      - low
      - The deck writer and the benches share one ramp rule (slew over 0.6, for clock and data), with a unit test on a written deck.
-     - signoff's arcs check, which compares within 5% at the 0.3 ns point.
+     - The deck writer's unit test on a written deck, not built yet (plan:review:deck_ramp). signoff's arcs check, which compares within 5% at the 0.3 ns point, does not run yet because no cell is characterised.
    * - D and B
-     - At ss_150 the rows run at -40 and 125 C, so max_transition and min_period at 150 C have no row behind them. On the current schematic the margin at 150 C was within one point of that at 125 C. With P1 1.8 um long, X restore grew from 2.03 ns at 125 C to 2.15 ns at 150 C.
+     - At ss_150 the rows run at -40 and 125 C, so max_transition and min_period at 150 C have no row behind them. On the unsized schematic the margin at 150 C was within one point of that at 125 C. With P1 1.8 um long, X restore grew from 2.03 ns at 125 C to 2.15 ns at 150 C.
      - low
      - Search min_period for ss_150 at 150 C, the corner's own temperature, and run the pulse and keeper benches there under ``make corners``.
      - No test yet.
 
-Case 1 held for the plan as written. On the current schematic at ss 125 C with a sharp edge, Q was 1 and D was 0 at the edge. With D starting to rise 120 ps after the edge, Q fell at 208 ps (199 ps with settled data, 4% later) and returned to 1 at 295 ps. That is after the pulse closed at 180 ps and before X restored at 1,027 ps. The delay rule puts this hold near 115 ps, while Q keeps the 0 only from about 145 ps. At tt 27 C the two rules gave about 68 ps and 83 ps. With D and Q both 0 at the edge, D rising up to 76 ps after the edge was stored at tt, and there was no CLK to Q delay to judge. The case says that Q returns before the pulse closes, and that did not hold here, because Q returned after it. For this reason the window of change A must run until X has restored, not only until the pulse ends.
+Case 1 held for the rules as then written. On the unsized schematic at ss 125 C with a sharp edge, Q was 1 and D was 0 at the edge. With D starting to rise 120 ps after the edge, Q fell at 208 ps (199 ps with settled data, 4% later) and returned to 1 at 295 ps. That is after the pulse closed at 180 ps and before X restored at 1,027 ps. The delay rule puts this hold near 115 ps, while Q keeps the 0 only from about 145 ps. At tt 27 C the two rules gave about 68 ps and 83 ps. With D and Q both 0 at the edge, D rising up to 76 ps after the edge was stored at tt, and there was no CLK to Q delay to judge. The case says that Q returns before the pulse closes, and that did not hold here, because Q returned after it. For this reason the window of change A must run until X has restored, not only until the pulse ends.
 
-Case 2 held in kind for the plan as written. Nothing bounds the clock period except the pulse widths, which are searched with the other phase long, and OpenSTA checks a period only against min_period. Its figures did not hold. On the current schematic, where X restores 1.03 ns after the pulse at ss 125 C, X was at 88% of VDD at the next edge at 1 GHz and the 0 was stored on time (198 ps against 200 ps). Even at a 0.4 ns period the 0 was stored, 15% late. With P1 1.8 um long (restore 2.03 ns, at the row's limit), 1 GHz was still on time (203 ps, with X at 46%). The 0 was 12% late at 0.8 ns and 78% late at 0.6 ns, and it was lost at 0.5 ns. The failure is real, but in these two designs it starts well above 1 GHz. The device that holds S high is P2, not the output stage.
+Case 2 held in kind for the rules as then written. Nothing bounds the clock period except the pulse widths, which are searched with the other phase long, and OpenSTA checks a period only against min_period. Its figures did not hold. On the unsized schematic, where X restored 1.03 ns after the pulse at ss 125 C, X was at 88% of VDD at the next edge at 1 GHz and the 0 was stored on time (198 ps against 200 ps). Even at a 0.4 ns period the 0 was stored, 15% late. With P1 1.8 um long (restore 2.03 ns, at the row's limit), 1 GHz was still on time (203 ps, with X at 46%). The 0 was 12% late at 0.8 ns and 78% late at 0.6 ns, and it was lost at 0.5 ns. The failure is real, but in these two designs it starts well above 1 GHz. The device that holds S high is P2, not the output stage.
 
-Case 3 held for the plan as written. The row's completed capture (X below 7.5% of VDD and Q past 50%) has no meaning when a 0 is stored, because X stays high, and the bench table listed D falling without a rule for it. On the current schematic the falling margin was the greater at every probed point (at ss 125 C and 20 ps, -11% against -50%). Storing a 0 therefore does not limit this design today, but nothing held it.
+Case 3 held for the rules as then written. The completed capture of that time (X below 7.5% of VDD and Q past 50%, since replaced by finding 11) has no meaning when a 0 is stored, because X stays high, and the bench rules named D falling without a completion rule for it. On the unsized schematic the falling margin was the greater at every point run (at ss 125 C and 20 ps, -11% against -50%). Storing a 0 therefore did not limit that design, but nothing held it.
 
-Case 4 held for the plan as written. A linear 300 ps ramp spends 180 ps between 20% and 80%. The kit's Liberty uses 20% and 80% with no slew derating, and the plan named no ramp rule while letting max_transition be at least 0.3 ns against rows fixed at 300 ps. The faster edge mattered little on the current schematic (margin at ss 125 C of -37.2% at 180 ps and -35.7% at 300 ps). The slower side mattered: at ff -40 C, X reached 7.5% of VDD inside the half period at 0.3 ns and not at all at 0.45 ns. A max_transition above 0.3 ns would therefore have been stated where the capture degrades.
+Case 4 held for the rules as then written. A linear 300 ps ramp spends 180 ps between 20% and 80%. The kit's Liberty uses 20% and 80% with no slew derating, and the rules named no ramp rule while letting max_transition be at least 0.3 ns against rows fixed at 300 ps. The faster edge mattered little on the unsized schematic (margin at ss 125 C of -37.2% at 180 ps and -35.7% at 300 ps). The slower side mattered: at ff -40 C, X reached 7.5% of VDD inside the half period at 0.3 ns and not at all at 0.45 ns. A max_transition above 0.3 ns would therefore have been stated where the capture degrades.

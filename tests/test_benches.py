@@ -121,7 +121,7 @@ def crossing(time, values, level, rising, start):
 
 def margins_from_waveform(wave, vdd, edge_rise, edge_fall, ramp):
     time = wave["time"]
-    clk, clkdb, x, s, q = (wave[name] for name in ("v(clk)", "v(xdut.clkdb)", "v(xdut.x)", "v(xdut.s)", "v(q)"))
+    clk, clkdb, s, sb, q = (wave[name] for name in ("v(clk)", "v(xdut.clkdb)", "v(xdut.s)", "v(xdut.sb)", "v(q)"))
 
     def capture(edge, last):
         start = edge - ramp - 100e-12
@@ -131,7 +131,7 @@ def margins_from_waveform(wave, vdd, edge_rise, edge_fall, ramp):
         width = end - begin
         return width, done - begin, (width - (done - begin)) / width * 100
 
-    rise = capture(edge_rise, [(x, 0.075, False), (q, 0.5, True)])
+    rise = capture(edge_rise, [(sb, 0.1, False), (q, 0.5, True)])
     fall = capture(edge_fall, [(s, 0.5, False), (q, 0.5, False)])
     return rise, fall
 
@@ -173,7 +173,7 @@ def test_crossing_picks_the_first_after_start():
 
 PULSE = BENCHES / "pulse_cpsff_1.sp"
 STANDIN_PULSE = CASES / "standin_pulse.spice"
-BASE = dict(pw="400p", tx="150p", tq="200p", ts="100p", tqf="180p", tsf="120p", xlev="0.02")
+BASE = dict(pw="400p", tsb="150p", tq="200p", ts="100p", tqf="180p", tsf="120p", sblev="0.02", xlev="0.05")
 
 
 def run_standin_pulse(tmp_path, **changes):
@@ -181,20 +181,20 @@ def run_standin_pulse(tmp_path, **changes):
     output = run_deck(tmp_path, PULSE, STANDIN_PULSE, params, models=False)
     return {name: figure(output, name) for name in (
         "pw_ps", "t_rise_ps", "t_fall_ps", "margin_rise_pct", "margin_fall_pct", "margin_pct",
-        "captured_rise", "captured_fall", "clk_slew_ps")}
+        "captured_rise", "captured_fall", "x_bottom_pct")}
 
 
 @pytest.mark.parametrize("changes, t_rise, t_fall", [
     ({}, 200, 180),
     ({"tq": "100p", "tqf": "260p"}, 150, 260),
-    ({"tx": "250p"}, 250, 180),
+    ({"tsb": "250p"}, 250, 180),
     ({"tsf": "300p"}, 200, 300),
-    ({"xlev": "0.074"}, 200, 180),
+    ({"sblev": "0.099"}, 200, 180),
 ])
 def test_pulse_bench_takes_the_later_event_and_the_lesser_margin(tmp_path, changes, t_rise, t_fall):
     got = run_standin_pulse(tmp_path, **changes)
     assert got["pw_ps"] == pytest.approx(400, abs=0.5)
-    assert got["clk_slew_ps"] == pytest.approx(20, abs=0.5)
+    assert got["x_bottom_pct"] == pytest.approx(5, abs=0.01)
     assert got["t_rise_ps"] == pytest.approx(t_rise, abs=1)
     assert got["t_fall_ps"] == pytest.approx(t_fall, abs=1)
     assert (got["captured_rise"], got["captured_fall"]) == (1, 1)
@@ -202,8 +202,8 @@ def test_pulse_bench_takes_the_later_event_and_the_lesser_margin(tmp_path, chang
     assert got["margin_pct"] == pytest.approx(expected, abs=0.3)
 
 
-def test_pulse_bench_reads_x_resting_above_the_threshold_as_late(tmp_path):
-    got = run_standin_pulse(tmp_path, xlev="0.076")
+def test_pulse_bench_reads_sb_resting_above_the_threshold_as_late(tmp_path):
+    got = run_standin_pulse(tmp_path, sblev="0.101")
     assert got["captured_rise"] == 1
     assert got["t_rise_ps"] > 1900
     assert got["margin_pct"] < -300
@@ -282,7 +282,8 @@ vss VSS 0 0
 vclk CLKH 0 {vdd}
 vd DH 0 {vdd}
 xhold DH CLKH QH VDD VSS fp_cpsff_1
-vforce xhold.clkdb 0 {vdd}
+vforce_clkdb xhold.clkdb 0 {vdd}
+vforce_sb xhold.sb 0 {vdd}
 .ic v(xhold.x)={vdd}
 .tran 10p 30n uic
 .meas tran x_end find v(xhold.x) at=30n
@@ -304,3 +305,26 @@ def test_x_level_matches_a_long_transient(tmp_path, corner, vdd, temp):
     x_end = figure(settled, "x_end_pct")
     assert 1.0 < x_low < 7.5
     assert x_low == pytest.approx(x_end, rel=0.05)
+
+
+# the figures move with the circuit: SB held low turns the conditional device off, and a force on
+# a net the cell does not have leaves the latch free, which the printed QH shows
+
+def run_keeper_op(folder, change):
+    text = KEEPER.read_text().split("\n", 1)[1]
+    assert text.count(change[0]) == 1
+    return run_deck(folder, KEEPER, CELL, dict(vdd=1.2), body=text.replace(*change))
+
+
+def test_x_stays_high_with_the_conditional_device_held_off(tmp_path):
+    normal = run_keeper_op(tmp_path / "normal", ("vforce_sb xhold.sb 0 {vdd}", "vforce_sb xhold.sb 0 {vdd}"))
+    held_off = run_keeper_op(tmp_path / "off", ("vforce_sb xhold.sb 0 {vdd}", "vforce_sb xhold.sb 0 0"))
+    assert figure(normal, "x_low_pct") < 7.5
+    assert figure(held_off, "x_low_pct") > 95
+
+
+def test_qh_shows_a_force_that_missed_its_net(tmp_path):
+    normal = run_keeper_op(tmp_path / "normal", ("vforce_sb xhold.sb 0 {vdd}", "vforce_sb xhold.sb 0 {vdd}"))
+    missed = run_keeper_op(tmp_path / "missed", ("vforce_sb xhold.sb 0 {vdd}", "vforce_sb xhold.nosuch 0 {vdd}"))
+    assert figure(normal, "qh_pct") < 10
+    assert figure(missed, "qh_pct") > 90

@@ -11,17 +11,17 @@ std::vector<place::Recipe> fp_cpsff_1() {
   x_over_n1.cell = "fp_cpsff_1";
   x_over_n1.columns = {
       {"XC5N", "XC5P"}, {"XC4N", "XC4P"}, {"XC3N", "XC3P"}, {"XC2N", "XC2P"}, {"XC1N", "XC1P"},
-      {"XN4", ""},      {"XN3", ""},      {"XN1", "XP1"},   {"XN2", "XP2"},   {"XL2N", "XL2P"},
+      {"XN4", ""},      {"XN3", ""},      {"XN5", ""},      {"XN1", "XP1"},   {"XN2", "XP2"},   {"XL2N", "XL2P"},
       {"XL1N", "XL1P"}, {"XON", "XOP"},   {"XI1N", "XI1P"},
   };
   x_over_n1.pins = {{"CLK", "XC1N", true}, {"D", "XN1", true}, {"Q", "XON", false}};
-  x_over_n1.probes = {"X", "S", "Z", "CLKDB"};
+  x_over_n1.probes = {"X", "S", "SB", "Z", "CLKDB"};
 
   // P1 over the tail device, the input inverter between the two data devices
   place::Recipe x_over_n4 = x_over_n1;
   x_over_n4.columns = {
       {"XC5N", "XC5P"}, {"XC4N", "XC4P"}, {"XC3N", "XC3P"}, {"XC2N", "XC2P"}, {"XC1N", "XC1P"},
-      {"XN4", "XP1"},   {"XN3", ""},      {"XN1", ""},      {"XI1N", "XI1P"}, {"XN2", "XP2"},
+      {"XN4", "XP1"},   {"XN3", ""},      {"XN5", ""},      {"XN1", ""},      {"XI1N", "XI1P"}, {"XN2", "XP2"},
       {"XL2N", "XL2P"}, {"XL1N", "XL1P"}, {"XON", "XOP"},
   };
   x_over_n4.pins = {{"CLK", "XC1N", true}, {"D", "XI1N", true}, {"Q", "XON", false}};
@@ -30,7 +30,7 @@ std::vector<place::Recipe> fp_cpsff_1() {
   place::Recipe apart = x_over_n1;
   apart.columns = {
       {"XC5N", "XC5P"}, {"XC4N", "XC4P"}, {"XC3N", "XC3P"}, {"XC2N", "XC2P"}, {"XC1N", "XC1P"},
-      {"XN4", ""},      {"XN3", ""},      {"XN1", ""},      {"", "XP1"},      {"", "XP2"},
+      {"XN4", ""},      {"XN3", ""},      {"XN1", ""},      {"XN5", ""},      {"", "XP1"},      {"", "XP2"},
       {"XN2", ""},      {"XL2N", "XL2P"}, {"XL1N", "XL1P"}, {"XON", "XOP"},   {"XI1N", "XI1P"},
   };
 

@@ -6,7 +6,7 @@ finch-pulse is a library of low-clock-power flip-flops for IHP SG13G2 at 1.2 V: 
 
 | cell | function | status |
 |---|---|---|
-| fp_cpsff_1 | rising-edge D flip-flop, clocked-pair-shared implicit pulse | drawn; Liberty and Verilog not yet written |
+| fp_cpsff_1 | rising-edge D flip-flop, clocked-pair-shared implicit pulse with conditional discharge | drawn, with pulse, keeper and energy benches and two planted faults; Liberty and Verilog not yet written |
 | fp_cdmff_1, fp_detff_1, fp_detffg_1 | CDMFF, dual-edge, clock-gated dual-edge | not drawn yet |
 | fp_cpsff_2, fp_cpsffr_1, fp_cpsffsc_1, fp_cpsff2b_1, fp_detffr_1 | drive, reset, scan and two-bit variants | not drawn yet |
 
@@ -18,6 +18,7 @@ Everything not built yet is a row of signoff/pending.
 |---|---|
 | `make` | builds the generator and every drawn cell's GDS and LEF under build/ |
 | `make views` | copies the built LEF into lef/, which is committed |
+| `make fresh` | the same as `make` from an empty generator build folder, which the planted faults use in their copies of the project |
 | `make check` | the test command: unit tests (ctest, pytest), `make`, `signoff run signoff/finch_pulse.toml`, and the pending list |
 
 `make` needs cmake, a C++17 compiler, Boost and the kit under `$PDK_ROOT/ihp-sg13g2`. `make check` also needs Python 3 with venv (it installs pytest, gdstk and klayout into build/venv), ngspice, and `signoff`.
@@ -33,7 +34,7 @@ The locked limits in signoff/*.limits.toml are copies of the project's specifica
 | folder | holds |
 |---|---|
 | cells/ | schematic netlists, one a cell |
-| benches/ | ngspice benches that signoff runs over the corners |
+| benches/ | ngspice benches that signoff runs over the corners (energy benches at tt only) |
 | src/ | rules header and its generator, geometry core, placer, router, LEF writer, cell recipes |
 | tools/ | KLayout Python tools (kit measurement) |
 | signoff/ | configurations, locked limits, pending list |
