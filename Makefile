@@ -18,7 +18,7 @@ CELLGEN := $(CMAKE_DIR)/src/apps/cellgen
 GDS := $(DRAWN:%=build/gds/%.gds)
 LEF := $(DRAWN:%=build/lef/%.lef)
 
-.PHONY: all generator tests-built fresh views check unit pytest signoff pending rules clean
+.PHONY: all generator tests-built fresh sweep views check unit pytest signoff pending rules clean
 
 all: $(GDS) $(LEF)
 
@@ -37,6 +37,25 @@ build/gds/%.gds build/lef/%.lef: cells/%.spice generator
 fresh:
 	rm -rf $(CMAKE_DIR)
 	$(MAKE) --no-print-directory all
+
+# every XC4P length of the pulse chain from 0.35 to 1.00 um, each searched, placed and routed
+XC4P_LENGTHS := 350 400 450 500 550 600 650 700 750 800 850 900 950 1000
+
+sweep: generator
+	mkdir -p build/sweep
+	for length in $(XC4P_LENGTHS); do
+	  sed -E "s/^(XC4P .* l=)[0-9.]+n/\1$${length}.00n/" cells/fp_cpsff_1.spice > build/sweep/xc4p_$${length}n.spice
+	  grep -q "^XC4P .* l=$${length}.00n" build/sweep/xc4p_$${length}n.spice
+	done
+	printf '%s\n' $(XC4P_LENGTHS) | xargs -P $(JOBS) -I{} sh -c \
+	  '$(CELLGEN) fp_cpsff_1 --schematic build/sweep/xc4p_{}n.spice --gds build/sweep/xc4p_{}n.gds > build/sweep/xc4p_{}n.txt 2>&1; echo $$? > build/sweep/xc4p_{}n.status'
+	failed=0
+	for length in $(XC4P_LENGTHS); do
+	  echo "XC4P $${length} nm: $$(tail -n 1 build/sweep/xc4p_$${length}n.txt)"
+	  [ "$$(cat build/sweep/xc4p_$${length}n.status)" = 0 ] || failed=$$((failed + 1))
+	done
+	echo "sizes not routed: $$failed"
+	[ $$failed = 0 ]
 
 views: all
 	mkdir -p lef

@@ -98,7 +98,7 @@ The design review worked cases through this change with ngspice runs of the extr
      - The chain was sized with 1.25 to 1.54 fF of wiring on each chain net. With that wiring and the wiring of CLK scaled to 40%, the pulse at tt -40 C with 0.3 ns fell to 316 ps against a 321 ps capture (-1.75%), at ff -40 C to 210 ps against 218 ps (-3.6%), and at sf -40 C the margin was 0.01%. Sizing the chain again then changes the lines that the stage-removal patch edits. At ss 125 C that fault is caught only if the removed pair carries more than about 42% of the pulse, so a seventh inverter would let it escape where a longer XC4P would not.
      - high
      - The chain is sized again on the compacted cell in the same step as the compaction, and both fault patches are made again for the new netlist. If the stage-removal fault then escapes, the miss is listed on signoff/pending with its figures, and the design is not weakened to catch it.
-     - Not built yet. The placer that packs the cell (diffusion sharing and short clock nets) comes next, with the chain sized again on the compacted cell and both fault patches made again. The capture margin rows at tt, ss and sf in CI and the faults check will cover it then, and the ff -40 C row will run under ``make corners`` once that configuration is written.
+     - The capture margin rows cpsff_1_capture_margin and cpsff_1_capture_margin_fall at tt, ss and sf in CI, on the cell drawn by the order search with XC4P sized again (0.40 to 0.45 um), and the faults check with both patches made again for that netlist. The ff -40 C row is not run, because the corners configuration (``make corners``) is not written yet.
 
 Cases from a second reading of the specification
 -------------------------------------------------

@@ -10,38 +10,63 @@
 
 namespace {
 
-// columns and pins from a text file instead of the compiled recipe, to try other orders:
-// "column N P" ("-" for none), "pin NET DEVICE gate|diffusion", "probe NET", "contacts N"
+// a recipe from a text file instead of the compiled one, to try other orders: "column N P"
+// ("-" for none), "pin NET DEVICE gate|diffusion", "probe NET", "contacts N", and for a file
+// without column lines, which is searched, "pair N P" and "short NET"
 place::Recipe read_recipe(const std::string& path, const std::string& cell) {
   std::ifstream in(path);
   if (!in) throw std::runtime_error("cannot read " + path);
   place::Recipe recipe;
   recipe.cell = cell;
+  auto device = [](const std::string& name) { return name == "-" ? std::string() : name; };
   std::string line;
   int number = 0;
+  int first_column = 0, first_search = 0;
   while (std::getline(in, line)) {
     ++number;
     std::istringstream words(line);
     std::string key;
     if (!(words >> key) || key[0] == '#') continue;
     std::string a, b, c;
+    bool read = false;
     if (key == "column" && (words >> a >> b)) {
-      recipe.columns.push_back({a == "-" ? "" : a, b == "-" ? "" : b});
+      recipe.columns.push_back({device(a), device(b)});
+      if (!first_column) first_column = number;
+      read = true;
+    } else if (key == "pair" && (words >> a >> b)) {
+      recipe.pairs.push_back({device(a), device(b)});
+      if (!first_search) first_search = number;
+      read = true;
+    } else if (key == "short" && (words >> a)) {
+      recipe.short_nets.push_back(a);
+      if (!first_search) first_search = number;
+      read = true;
     } else if (key == "pin" && (words >> a >> b >> c) && (c == "gate" || c == "diffusion")) {
       recipe.pins.push_back({a, b, c == "gate"});
+      read = true;
     } else if (key == "probe" && (words >> a)) {
       recipe.probes.push_back(a);
-    } else if (key == "contacts" && (words >> recipe.max_contacts)) {
-    } else {
+      read = true;
+    } else if (key == "contacts" && (words >> recipe.max_contacts) && recipe.max_contacts >= 0) {
+      read = true;
+    }
+    // every word of the line must be used, so a misplaced name is not dropped unseen
+    std::string rest;
+    if (!read || (words >> rest)) {
       throw std::runtime_error(path + ":" + std::to_string(number) + ": cannot read '" + line + "'");
     }
+  }
+  // pair and short lines steer the search, which a fixed column order skips
+  if (first_column && first_search) {
+    throw std::runtime_error(path + ":" + std::to_string(first_search) +
+                             ": pair and short lines need a recipe without column lines");
   }
   return recipe;
 }
 
 int usage() {
   std::fprintf(stderr,
-               "usage: cellgen CELL --schematic FILE.spice [--gds FILE.gds] [--lef FILE.lef] [--recipe FILE] [--nets FILE] [--draw-failed] [--verbose] [--rounds N]\n"
+               "usage: cellgen CELL --schematic FILE.spice [--gds FILE.gds] [--lef FILE.lef] [--recipe FILE] [--nets FILE] [--draw-failed] [--verbose] [--rounds N] [--keep N] [--orders]\n"
                "cells:");
   for (const auto& name : cells::recipe_names()) std::fprintf(stderr, " %s", name.c_str());
   std::fprintf(stderr, "\n");
@@ -52,6 +77,7 @@ int usage() {
 
 int main(int argc, char** argv) {
   std::string cell, schematic, gds, lef_path, nets_path, recipe_path;
+  bool orders_only = false;
   cells::Options options;
   for (int k = 1; k < argc; ++k) {
     std::string arg = argv[k];
@@ -81,6 +107,17 @@ int main(int argc, char** argv) {
         return usage();
       }
       if (options.rounds < 0) return usage();
+    } else if (arg == "--keep") {
+      std::string count;
+      if (!value(count)) return usage();
+      try {
+        options.search.keep = std::stoi(count);
+      } catch (const std::exception&) {
+        return usage();
+      }
+      if (options.search.keep < 1) return usage();
+    } else if (arg == "--orders") {
+      orders_only = true;
     } else if (arg == "--verbose") {
       options.verbose = true;
     } else if (arg == "-h" || arg == "--help") {
@@ -105,6 +142,32 @@ int main(int argc, char** argv) {
   try {
     if (!recipe_path.empty()) variants = {read_recipe(recipe_path, cell)};
     netlist::Subckt circuit = netlist::read_subckt(schematic, cell);
+    if (orders_only) {
+      // the orders that the search finds, as recipe lines, best first; nothing is routed
+      int number = 0;
+      for (const auto& variant : variants) {
+        std::vector<place::Recipe> found;
+        if (!variant.columns.empty()) {
+          found.push_back(variant);
+        } else {
+          for (auto& scored : place::search(circuit, variant, place::standard_frame(), options.search)) {
+            found.push_back(scored.recipe);
+          }
+        }
+        for (const auto& recipe : found) {
+          std::printf("# order %d\n", ++number);
+          for (const auto& column : recipe.columns) {
+            std::printf("column %s %s\n", column.n.empty() ? "-" : column.n.c_str(),
+                        column.p.empty() ? "-" : column.p.c_str());
+          }
+          for (const auto& pin : recipe.pins) {
+            std::printf("pin %s %s %s\n", pin.net.c_str(), pin.device.c_str(), pin.at_gate ? "gate" : "diffusion");
+          }
+          for (const auto& probe : recipe.probes) std::printf("probe %s\n", probe.c_str());
+        }
+      }
+      return 0;
+    }
     geo::Library library(cell);
     lef::Macro macro;
     cells::Outcome outcome = cells::build(circuit, variants, library, macro, options);

@@ -297,16 +297,26 @@ Outcome build(const netlist::Subckt& circuit, const std::vector<place::Recipe>& 
   if (variants.empty()) throw place::PlaceError("no recipe for " + circuit.name);
   place::Frame frame = place::standard_frame();
 
+  // a recipe without a column order stands for the orders that the search finds
+  std::vector<place::Recipe> orders;
+  for (const auto& variant : variants) {
+    if (!variant.columns.empty()) {
+      orders.push_back(variant);
+      continue;
+    }
+    for (auto& found : place::search(circuit, variant, frame, options.search)) orders.push_back(found.recipe);
+  }
+
   // every variant is placed; the narrowest are routed first and the first that routes is kept
   std::vector<std::pair<place::Placement, int>> placed;
   std::vector<std::string> refused;
-  for (std::size_t k = 0; k < variants.size(); ++k) {
+  for (std::size_t k = 0; k < orders.size(); ++k) {
     try {
-      placed.push_back({place::place(circuit, variants[k], frame), int(k)});
+      placed.push_back({place::place(circuit, orders[k], frame), int(k)});
     } catch (const place::RecipeError&) {
       throw;
     } catch (const place::PlaceError& error) {
-      if (variants.size() == 1) throw;
+      if (orders.size() == 1) throw;
       refused.push_back("variant " + std::to_string(k + 1) + ": " + error.what());
     }
   }

@@ -45,6 +45,7 @@ struct Options {
   bool draw_failed = false;  // draw what there is when routing fails, for inspection
   bool verbose = false;      // router progress on stderr
   int rounds = -1;           // router negotiation rounds, -1 for the router's own limit
+  place::SearchLimits search;
 };
 
 // places every variant of a recipe, routes them narrowest first and draws the first that

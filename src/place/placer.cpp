@@ -650,6 +650,10 @@ class Placer {
     for (const auto& hint : recipe_.pins) {
       if (!circuit_.has_port(hint.net)) throw RecipeError("pin " + hint.net + " is not a port of " + circuit_.name);
       if (power(hint.net)) throw RecipeError("supply pins are the rails");
+      if (!circuit_.find(hint.device)) {
+        throw RecipeError("pin " + hint.net + " names device " + hint.device + ", which " + circuit_.name +
+                          " does not have");
+      }
       Coord half = frame_.pad_reach;
       Coord tall = (frame_.pin_rows - 1) * frame_.y_pitch;
       bool placed = false;

@@ -44,7 +44,9 @@ struct PinHint {
 
 struct Recipe {
   std::string cell;
-  std::vector<Column> columns;
+  std::vector<Column> columns;  // a fixed column order; empty to let search() find one
+  std::vector<Column> pairs;    // devices that must share a column, beyond the same-gate pairs
+  std::vector<std::string> short_nets;  // nets that switch on every clock edge, kept short first
   std::vector<PinHint> pins;
   std::vector<std::string> probes;  // inner nets labelled on Metal1 for benches to probe
   int max_contacts = 0;  // contacts in one diffusion slot, 0 for as many as fit
@@ -139,5 +141,26 @@ struct Placement {
 };
 
 Placement place(const netlist::Subckt& circuit, const Recipe& recipe, const Frame& frame);
+
+// bounded search for column orders: every count is fixed, so a netlist always gives the same
+// orders, best first
+struct SearchLimits {
+  int restarts = 4;
+  int moves = 6000;   // per restart
+  int keep = 6;       // distinct orders returned
+};
+
+struct Scored {
+  Recipe recipe;
+  Coord width = 0;
+  long long cost = 0;
+  int breaks = 0;
+};
+
+// the cost of a placement: its width, then the span of every signal net, short nets weighing most
+long long placement_cost(const Placement& placement, const Recipe& recipe, int* breaks = nullptr);
+
+std::vector<Scored> search(const netlist::Subckt& circuit, const Recipe& recipe, const Frame& frame,
+                           const SearchLimits& limits = SearchLimits());
 
 }  // namespace place

@@ -113,6 +113,46 @@ void falls_back() {
   CHECK(!cells::build(circuit, {crowded}, other, macro).ok);
 }
 
+void narrow_first() {
+  auto circuit = parse(kBuffer);
+  auto narrow = buffer({{"XN1", "XP1"}, {"XN2", "XP2"}});
+  auto wide = buffer({{"XN1", "XP1"}, {"XN2", ""}, {"", "XP2"}});
+  lef::Macro macro;
+
+  // both route alone, at different widths
+  geo::Library alone("t");
+  auto narrow_alone = cells::build(circuit, {narrow}, alone, macro);
+  auto wide_alone = cells::build(circuit, {wide}, alone, macro);
+  CHECK(narrow_alone.ok && wide_alone.ok);
+  CHECK(narrow_alone.width < wide_alone.width);
+
+  geo::Library first("t");
+  auto given_first = cells::build(circuit, {narrow, wide}, first, macro);
+  CHECK(given_first.ok);
+  CHECK(given_first.variant == 1);
+  CHECK(given_first.width == narrow_alone.width);
+  CHECK(macro.width == narrow_alone.width);
+
+  geo::Library second("t");
+  auto given_second = cells::build(circuit, {wide, narrow}, second, macro);
+  CHECK(given_second.ok);
+  CHECK(given_second.variant == 2);
+  CHECK(given_second.width == narrow_alone.width);
+  CHECK(macro.width == narrow_alone.width);
+}
+
+void draws_searched() {
+  auto circuit = parse(kBuffer);
+  geo::Library library("t");
+  lef::Macro macro;
+  auto outcome = cells::build(circuit, {buffer({})}, library, macro);
+  CHECK(outcome.ok);
+  CHECK(library.find("t_buf") != nullptr);
+  // the two inverters side by side, sharing their supply slots
+  geo::Library fixed("t");
+  CHECK(outcome.width == cells::build(circuit, {buffer({{"XN1", "XP1"}, {"XN2", "XP2"}})}, fixed, macro).width);
+}
+
 void recipe_mismatch() {
   auto circuit = parse(kBuffer);
   geo::Library library("t");
@@ -143,6 +183,8 @@ int main(int argc, char** argv) {
                      {"labels_probes", labels_probes},
                      {"refuses_missing_probe", refuses_missing_probe},
                      {"falls_back", falls_back},
+                     {"narrow_first", narrow_first},
+                     {"draws_searched", draws_searched},
                      {"recipe_mismatch", recipe_mismatch},
                      {"gives_up", gives_up}},
                     argc, argv);

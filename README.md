@@ -1,6 +1,6 @@
 # finch-pulse
 
-finch-pulse is a library of low-clock-power flip-flops for IHP SG13G2 at 1.2 V: the clocked-pair-shared (CPSFF) and conditional data mapping (CDMFF) pulsed flip-flops and the dual-edge flip-flops of Comparative Analysis of Low Power Sequential Elements (sections 2 to 4), and the clock-gated dual-edge flip-flop of Low-power Dual-edge Triggered Flip Flop Implementation Using Single-edge Triggered Flip Flop. Each cell is drawn by the project's own C++ generator from its schematic netlist, sits in the rows of sg13g2_stdcell and abuts its cells.
+finch-pulse is a library of low-clock-power flip-flops for IHP SG13G2 at 1.2 V: the clocked-pair-shared (CPSFF) and conditional data mapping (CDMFF) pulsed flip-flops and the dual-edge flip-flops of Comparative Analysis of Low Power Sequential Elements (sections 2 to 4), and the clock-gated dual-edge flip-flop of Low-power Dual-edge Triggered Flip Flop Implementation Using Single-edge Triggered Flip Flop. Each cell is drawn by the project's own C++ generator from its schematic netlist, which finds the column order itself, sits in the rows of sg13g2_stdcell and abuts its cells.
 
 ## Cells
 
@@ -18,6 +18,7 @@ Everything not built yet is a row of signoff/pending.
 |---|---|
 | `make` | builds the generator and every drawn cell's GDS and LEF under build/ |
 | `make views` | copies the built LEF into lef/, which is committed |
+| `make sweep` | draws fp_cpsff_1 at every XC4P length from 0.35 to 1.00 um and fails if one does not route (not part of `make check`) |
 | `make fresh` | the same as `make` from an empty generator build folder, which the planted faults use in their copies of the project |
 | `make check` | the test command: unit tests (ctest, pytest), `make`, `signoff run signoff/finch_pulse.toml`, and the pending list |
 
@@ -35,7 +36,7 @@ The locked limits in signoff/*.limits.toml are copies of the project's specifica
 |---|---|
 | cells/ | schematic netlists, one a cell |
 | benches/ | ngspice benches that signoff runs over the corners (energy benches at tt only) |
-| src/ | rules header and its generator, geometry core, placer, router, LEF writer, cell recipes |
+| src/ | rules header and its generator, geometry core, placer and its column order search, router, LEF writer, cell recipes |
 | tools/ | KLayout Python tools (kit measurement) |
 | signoff/ | configurations, locked limits, pending list |
 | lef/ | committed views |

@@ -29,9 +29,9 @@ Lengths are 0.13 um except for P1, XC4P and XL2, where the long channel is the p
 | XC2N, XC2P | CLKD2, CLKD1 | 0.15, 0.22 | 0.13 | 1 | chain |
 | XC3N, XC3P | CLKD3, CLKD2 | 0.15, 0.22 | 0.13 | 1 | chain |
 | XC4N | CLKD4, CLKD3, VSS | 0.15 | 0.13 | 1 | chain, re-arms after CLK falls |
-| XC4P | CLKD4, CLKD3, VDD | 0.15 | 0.40 | 1 | chain, sets the pulse width |
+| XC4P | CLKD4, CLKD3, VDD | 0.15 | 0.45 | 1 | chain, sets the pulse width |
 | XC5N, XC5P | CLKDB, CLKD4 | 0.30, 0.45 | 0.13 | 1 | last chain stage, drives N4 |
-| XP1 | X, VSS, VDD | 0.45 | 1.30 | 1 | always-on pull-up of X |
+| XP1 | X, VSS, VDD | 0.15 | 0.43 | 1 | always-on pull-up of X |
 | XN5 | X, SB, W | 0.74 | 0.13 | 1 | conditional discharge, off while Q is 1 |
 | XN1 | W, D, Z | 0.74 | 0.13 | 1 | data device of the stack |
 | XN3 | Z, CLK, TAIL | 0.55 | 0.13 | 1 | clocked pair, CLK |
@@ -47,19 +47,34 @@ The cell has 25 transistors, 12 of them clocked (the chain, N3 and N4). The CLK 
 
 ## Layout
 
-The cell is 13.92 um wide (29 sites, 52.62 um2), as wide as sg13g2_dfrbp_1. The recipe lists three column orders, and cellgen draws the narrowest that routes. The drawn order places XN5 between N3 and N1, with P1 over N4 and the input inverter between N1 and N2. X, S, SB, Z and CLKDB are labelled on Metal1 in the top cell for the benches, which probe them by these names.
+The placer chooses the column order from the netlist. An nMOS and a pMOS with the same gate and output net (the chain stages, I1, XL1, XL2 and XO) form one column, and every other device starts in a column of its own. A bounded search of 4 restarts of 6,000 moves each, with fixed seeds, swaps, moves and reverses columns and may put a lone nMOS and a lone pMOS into one column. It scores each placement by its width, the span of every signal net, three times for the nets named short, a charge for every slot that more than five nets pass, and a charge for every column with two gate nets. The six best orders are placed, routed narrowest first, and the first that routes is drawn, so the same netlist always gives the same layout. The recipe names only the short nets (CLK, CLKD1 to CLKD4, CLKDB, TAIL and Z), the pins and the nets labelled for the benches (X, S, SB, Z and CLKDB).
+
+The drawn order, from left to right, is XO, XL1, I1, XL2, N2, N1 under P2, XN5, P1, N3, N4 and the chain as XC1, XC5, XC2, XC4, XC3. The clocked pair sits between the data devices and the chain, so CLK reaches N3 and XC1 side by side and CLKDB runs from XC5 back to N4 over two columns. The chain is folded, which keeps every chain net within two columns of its driver. Devices on a common diffusion net share it, and three diffusion breaks widen the cell.
+
+| figure | order written in the recipe | order found by the search |
+|---|---|---|
+| width | 13.92 um (29 sites) | 12.00 um (25 sites) |
+| area | 52.62 um2 | 45.36 um2 |
+| wiring (fp_cpsff_1.wiring_fF) | 14.91 fF | 14.15 fF |
+| energy all zero, tt | 27.30 fJ | 23.54 fJ |
+| ratio_idle | 1.011 | 0.872 |
+| ratio_25 | 0.976 | 0.873 |
+
+The first column is the cell of the commit "fp_cpsff_1 with the conditional discharge, its energy bench and two planted faults" (P1 0.45 by 1.30 um, XC4P 0.40 um, three column orders written in the recipe), and the second the cell of the commit "Placer that finds the column order; fp_cpsff_1 compacted and its chain sized again", both from `signoff run signoff/finch_pulse.toml` on their commit. The width aimed at was 21 sites and the wiring 8 fF, and neither is reached. Sixteen gate positions at the contacted pitch of 0.51 um, the long gates of XC4P, XL2 and P1 and the three breaks come to 25 sites. Five chain inverters cannot all share diffusion, because the output of one is only the gate of the next. The wiring fell by 0.8 fF only: each inverter output still joins an nMOS and a pMOS contact strip across the cell, and the chain nets carry 1.0 to 1.5 fF each, against 0.89 fF for all of sg13g2_inv_1. The energy fell by more than the wiring, because P1 is now short and its gate area no longer loads X.
+
+`make sweep` draws the cell at every XC4P length from 0.35 to 1.00 um in steps of 0.05 um. On this commit every length routed, 0.35 to 0.55 um at 12.00 um wide, 0.60 to 0.80 um at 12.96 um and 0.85 to 1.00 um at 12.48 um. CI runs the two ends of the sweep as ctest cases (cellgen.xc4p_350n and cellgen.xc4p_1000n), not the whole sweep, which takes about three minutes on six cores.
 
 ## Sizing
 
 ### Pulse chain
 
-The chain has five inverters (k = 2). The pulse has to cover the capture, which runs from the CLK edge through the discharge of X, the rise of S, the fall of SB below 10% of VDD and the output inverter to Q. That path is slowest at -40 C with a 0.3 ns clock slew, where N3 conducts only as CLK climbs and P2 turns on late. On the extracted cell it takes 343 ps at tt, 519 ps at ss and 449 ps at sf there.
+The chain has five inverters (k = 2). The pulse has to cover the capture. A rising capture runs from the CLK edge through the discharge of X, the rise of S, the fall of SB below 10% of VDD and the output inverter to Q. A falling capture runs through N2 into the clocked pair, the fall of S, the rise of SB and the output inverter. Both are slowest at -40 C with a 0.3 ns clock slew, where N3 conducts only as CLK climbs. On the extracted cell the later of the two takes 324 ps at tt, 498 ps at ss and 417 ps at sf there, and the falling capture is the later one at most points.
 
-The chain is sized on the extracted netlist, not on the schematic. Its devices are the smallest of the cell, and the wiring that the generator draws adds about as much capacitance to every chain net as the gates it drives. A chain sized on the schematic comes out about twice as long after extraction and widens the hold window for nothing. XC4P is 0.15 by 0.40 um. With the conditional device the stack is one transistor higher and the capture is taken to SB rather than X, so the capture ends 45 to 81 ps later than on the cell without XN5 (pulse bench of the signoff run of the commit "Size the pulse chain of fp_cpsff_1 on the extracted cell"), while the pulse did not change. The least margin is 24.5% at sf -40 C with a 0.3 ns slew, above the 20% of the specification, and the chain is kept.
+The chain is sized on the extracted netlist, not on the schematic. Its devices are the smallest of the cell, and the wiring that the generator draws adds about as much capacitance to every chain net as the gates it drives, so the schematic alone misses the capture margin row at -40 C with a 0.3 ns slew. On the compacted cell with XC4P at 0.40 um the least margin was 19.6% (tt, -40 C, 0.3 ns). XC4P was therefore lengthened to 0.45 um, which gives a least margin of 23.2% at the same point. At 0.50 um the least margin was 26.2%, with a pulse that much longer and a hold window to match, so 0.45 um is kept. These trials drew, extracted and simulated the cell with `signoff extract` and `signoff sim` on a copy of the project at each length.
 
 Only the pull-up of XC4 is long. It lies in the path that ends the pulse (CLK rising, CLKD1 falling, CLKD2 rising, CLKD3 falling, CLKD4 rising, CLKDB falling), while the devices that re-arm the chain after CLK falls stay short and small. A long pMOS gives the same delay as a long nMOS of about twice the gate area, so it costs less switched charge per cycle. XC5 is short so that CLKDB falls sharply, which keeps the end of the pulse well defined.
 
-Long-channel devices slow down more with temperature than the short-channel capture path does. The pulse is therefore 10.4% (sf, 0.3 ns) to 24.8% (tt, 20 ps) longer at 125 C than at -40 C, and the margin is lowest at -40 C.
+Long-channel devices slow down more with temperature than the short-channel capture path does. The pulse is therefore 9.5% (sf, 0.3 ns) to 24.1% (tt, 20 ps) longer at 125 C than at -40 C, and the margin is lowest at -40 C.
 
 XC1 is small (0.15 and 0.30 um) because its gates load the CLK pin. Its pMOS is twice as wide as its nMOS, and the higher switching point lengthens the pulse on a slow clock edge, in step with the later turn-on of N3.
 
@@ -67,11 +82,11 @@ XC1 is small (0.15 and 0.30 um) because its gates load the CLK pin. Its pMOS is 
 
 X has to fall below 7.5% of VDD with the evaluation path held on and must be restored within 2 ns after the pulse. The first figure rises with the strength of P1 against the stack and the second falls with it, and P1 four times wider must break the first.
 
-P1 is 0.45 by 1.30 um. Against the four-high stack of XN5, N1, N3 and N4, X settles at 4.10% to 5.54% of VDD over the corners and temperatures, highest at sf -40 C. Four times wider, P1 holds X at 18.5% to 35.1%. XN5 has the width of N1, so that the stack loses as little strength as a fourth device allows.
+P1 is 0.15 by 0.43 um, about the W/L of the 0.45 by 1.30 um device that the cell had before the compaction (0.35 against 0.35) in a third of the length. Against the four-high stack of XN5, N1, N3 and N4, X settles at 3.94% to 6.12% of VDD over the corners and temperatures, highest at sf -40 C. Four times wider, P1 holds X at 19.1% to 36.7%. XN5 has the width of N1, so that the stack loses as little strength as a fourth device allows.
 
-XN5 also shortens the restore. The discharge ends as soon as SB has fallen, so X bottoms at 0.7% to 3.6% of VDD instead of being held low to the end of the pulse, and P1 restores it within 0.41 ns at the slowest point, against the 2.0 ns of the specification.
+XN5 also shortens the restore. The discharge ends as soon as SB has fallen, so X bottoms at 0% to 3.5% of VDD instead of being held low to the end of the pulse, and P1 restores it within 0.16 ns at the slowest point, against the 2.0 ns of the specification.
 
-The gate area of P1 also serves as capacitance on X. After a capture of 0, Z and TAIL are left at ground. When D then rises while CLK is still high, N1 shares the charge of X and W with Z and TAIL, and X drops. If X drops far enough, P2 turns on and pushes S up outside the pulse. W is charged through XN5 while SB is high, so the drop is smaller than with the three-high stack. On the extracted cell S rises by 6.9% to 10.7% of VDD (s_bump_pct of the pulse bench, highest at tt 125 C), where the cell without XN5 read 18.4% at tt 125 C in the signoff run of that commit.
+The long P1 had also served as capacitance on X. After a capture of 0, Z and TAIL are left at ground. When D then rises while CLK is still high, N1 shares the charge of X and W with Z and TAIL, and X drops. If X drops far enough, P2 turns on and pushes S up outside the pulse. W is charged through XN5 while SB is high, so the drop is smaller than with the three-high stack of the first drawn cell, which read 18.4% at tt 125 C (signoff run of the commit "Size the pulse chain of fp_cpsff_1 on the extracted cell"). With the long P1 and XN5, S rose by 6.9% to 10.7% of VDD. With the short P1 it rises by 9.5% to 11.8% (s_bump_pct of the pulse bench, highest at ss 125 C), and Q held in every run. The short P1 is kept because it saves 0.9 um of cell width and the gate charge that X carried on every capture, and the conditional device keeps the disturbance near its earlier level. No row of the specification bounds this figure.
 
 ### Stack and CLK capacitance
 
@@ -83,54 +98,49 @@ P2 and N2 are 0.74 um. P2 must overcome XL2N, and N2 must overcome XL2P through 
 
 ## Results
 
-Every figure below is for the extracted cell. The drawn checks and the rows come from `signoff run signoff/finch_pulse.toml` on the commit "fp_cpsff_1 with the conditional discharge, its energy bench and two planted faults". The pulse widths, capture times and X levels come from
+Every figure below is for the extracted cell, from `signoff run signoff/finch_pulse.toml` on the commit "Placer that finds the column order; fp_cpsff_1 compacted and its chain sized again". The pulse widths, capture times, X levels and S disturbances are read from the run logs of the pulse and keeper benches in that run, which cover every temperature and clock slew that the specification rows name. `signoff sim signoff/finch_pulse.toml pulse_cpsff_1 keeper_cpsff_1 --corner CORNER` prints the same figures for one corner. t_rise and t_fall are measured from the CLK edge, and the margin is the lesser of the two margins.
 
-    signoff sim signoff/finch_pulse.toml pulse_cpsff_1 --corner CORNER
-    signoff sim signoff/finch_pulse.toml keeper_cpsff_1 --corner CORNER
-
-for CORNER in tt, ss and sf on the same commit, after `make` and `signoff extract signoff/finch_pulse.toml fp_cpsff_1`. These commands run every temperature and clock slew that the specification rows name. t_rise and t_fall are measured from the CLK edge, and the margin is the lesser of the two margins.
-
-| corner | temp (C) | clk_slew | pw (ps) | t_rise (ps) | t_fall (ps) | margin (%) |
-|---|---|---|---|---|---|---|
-| tt | -40 | 20p | 372.5 | 234.0 | 200.5 | 37.2 |
-| tt | -40 | 300p | 458.5 | 342.5 | 310.0 | 25.3 |
-| tt | 125 | 20p | 464.8 | 240.9 | 205.7 | 48.2 |
-| tt | 125 | 300p | 531.8 | 322.2 | 287.1 | 39.4 |
-| ss | -40 | 20p | 614.6 | 384.8 | 336.9 | 37.4 |
-| ss | -40 | 300p | 748.6 | 518.7 | 472.2 | 30.7 |
-| ss | 125 | 20p | 730.2 | 366.5 | 320.1 | 49.8 |
-| ss | 125 | 300p | 839.0 | 476.9 | 431.2 | 43.2 |
-| sf | -40 | 20p | 473.5 | 321.1 | 266.2 | 32.2 |
-| sf | -40 | 300p | 595.3 | 449.4 | 397.8 | 24.5 |
-| sf | 125 | 20p | 559.3 | 307.0 | 254.6 | 45.1 |
-| sf | 125 | 300p | 657.5 | 409.9 | 359.6 | 37.7 |
+| corner | temp (C) | clk_slew | pw (ps) | t_rise (ps) | t_fall (ps) | margin (%) | S bump (% of VDD) |
+|---|---|---|---|---|---|---|---|
+| tt | -40 | 20p | 335.5 | 213.1 | 214.1 | 36.2 | 9.5 |
+| tt | -40 | 300p | 422.2 | 319.5 | 324.1 | 23.2 | 9.5 |
+| tt | 125 | 20p | 416.4 | 215.0 | 218.0 | 47.6 | 10.9 |
+| tt | 125 | 300p | 483.8 | 289.5 | 300.2 | 37.9 | 10.9 |
+| ss | -40 | 20p | 555.1 | 351.2 | 363.1 | 34.6 | 10.4 |
+| ss | -40 | 300p | 692.0 | 485.8 | 498.4 | 28.0 | 10.4 |
+| ss | 125 | 20p | 655.5 | 327.7 | 341.8 | 47.8 | 11.8 |
+| ss | 125 | 300p | 767.1 | 436.3 | 452.9 | 40.9 | 11.8 |
+| sf | -40 | 20p | 429.0 | 287.2 | 285.8 | 33.1 | 9.8 |
+| sf | -40 | 300p | 552.1 | 416.4 | 417.0 | 24.5 | 9.8 |
+| sf | 125 | 20p | 505.8 | 269.5 | 270.8 | 46.4 | 11.7 |
+| sf | 125 | 300p | 604.8 | 369.6 | 375.8 | 37.8 | 11.7 |
 
 | corner | temp (C) | x_low (% of VDD) | restore (ns) | QH (% of VDD) |
 |---|---|---|---|---|
-| tt | -40 | 4.65 | 0.273 | below 0.001 |
-| tt | 125 | 4.32 | 0.398 | below 0.001 |
-| ss | -40 | 4.67 | 0.274 | below 0.001 |
-| ss | 125 | 4.10 | 0.410 | below 0.001 |
-| sf | -40 | 5.54 | 0.289 | below 0.001 |
-| sf | 125 | 4.95 | 0.409 | below 0.001 |
+| tt | -40 | 5.23 | 0.090 | 6.0e-07 |
+| tt | 125 | 4.46 | 0.155 | 3.0e-04 |
+| ss | -40 | 4.83 | 0.089 | 1.0e-07 |
+| ss | 125 | 3.94 | 0.163 | 6.0e-05 |
+| sf | -40 | 6.12 | 0.085 | 8.1e-07 |
+| sf | 125 | 5.13 | 0.140 | 8.9e-04 |
 
-Every run captured both edges. The least margin is 24.5% (sf, -40 C, 0.3 ns), the highest X level 5.54% (sf, -40 C) and the longest restore 0.41 ns (ss, 125 C), against limits of 20%, 7.5% and 2.0 ns. The falling margin is at least 32.3% everywhere. The same run passes drc, abutment (27 junctions in 9 rows), lvs (25 devices and 5 ports), pex (14.91 fF of wiring), lef and original for the cell.
+Every run captured both edges. The least margin is 23.2% (tt, -40 C, 0.3 ns), the highest X level 6.12% (sf, -40 C) and the longest restore 0.16 ns (ss, 125 C), against limits of 20%, 7.5% and 2.0 ns. The same run passes drc, abutment (27 junctions in 9 rows), lvs (25 devices and 5 ports), pex (14.15 fF of wiring), lef and original for the cell.
 
 ### Energy against sg13g2_dfrbp_1
 
-benches/energy_cpsff_1.sp runs the cell and sg13g2_dfrbp_1 side by side at tt 27 C and 250 MHz. Q of each drives one sg13g2_inv_1, which drives fourteen more (FO14). CLK and D come from sg13g2_buf_2 cells, and every cell, driver and load has a supply of its own. The energy of a flip-flop per cycle is the charge from its own VDD times VDD, plus the CLK and D pin share, which is the energy of its two drivers less that of two unloaded drivers fed from the same sources. Each pattern runs 16 cycles after two settling cycles, with a 20 ps largest step. signoff gives the bench the kit's cells extracted from the kit's layout by the same Magic deck as fp_cpsff_1. The figures are from `signoff sim signoff/finch_pulse.toml energy_cpsff_1 --corner tt` on the extracted cells of the commit named above, and the schematic columns from the same bench with `--schematic`.
+benches/energy_cpsff_1.sp runs the cell and sg13g2_dfrbp_1 side by side at tt 27 C and 250 MHz. Q of each drives one sg13g2_inv_1, which drives fourteen more (FO14). CLK and D come from sg13g2_buf_2 cells, and every cell, driver and load has a supply of its own. The energy of a flip-flop per cycle is the charge from its own VDD times VDD, plus the CLK and D pin share, which is the energy of its two drivers less that of two unloaded drivers fed from the same sources. Each pattern runs 16 cycles after two settling cycles, with a 20 ps largest step. signoff gives the bench the kit's cells extracted from the kit's layout by the same Magic deck as fp_cpsff_1. The extracted figures are from the signoff run named above, and the schematic columns from `signoff sim signoff/finch_pulse.toml energy_cpsff_1 --corner tt --schematic` on the same commit.
 
 | pattern | fp_cpsff_1 (fJ) | sg13g2_dfrbp_1 (fJ) | ratio | fp_cpsff_1, schematic (fJ) | sg13g2_dfrbp_1, schematic (fJ) |
 |---|---|---|---|---|---|
-| all zero | 27.30 | 27.01 | 1.011 | 14.53 | 25.71 |
-| all one | 27.47 | 27.24 | 1.008 | 14.59 | 25.85 |
-| 25% | 35.13 | 36.00 | 0.976 | 20.94 | 33.85 |
-| 50% | 42.87 | 44.88 | 0.955 | 27.31 | 41.88 |
-| 100% | 58.31 | 62.60 | 0.931 | 40.16 | 58.02 |
-| CLK pin share, D low | 4.36 | 5.06 | 0.862 | 2.89 | 5.86 |
-| CLK to Q, Q rising (ps) | 231.9 | 170.0 | | 194.3 | 191.8 |
+| all zero | 23.54 | 27.01 | 0.871 | 14.68 | 25.71 |
+| all one | 23.75 | 27.24 | 0.872 | 14.89 | 25.87 |
+| 25% | 31.42 | 36.00 | 0.873 | 20.91 | 33.85 |
+| 50% | 39.19 | 44.87 | 0.873 | 27.00 | 41.87 |
+| 100% | 54.71 | 62.59 | 0.874 | 39.20 | 57.94 |
+| CLK pin share, D low | 3.95 | 5.06 | 0.780 | 2.89 | 5.84 |
+| CLK to Q, Q rising (ps) | 209.7 | 170.0 | | 174.8 | 191.7 |
 
-With D held high the cell draws 1.006 times its D-low energy, which the project's own row cpsff_1_energy_high_over_low holds to at most 1.05. ratio_idle is 1.011 and ratio_25 is 0.976, so the cell misses both stretch rows of the specification (at most 0.8). The schematic alone reads 0.565 and 0.619. The difference is the wiring that the generator draws: the pulse chain carries 1.3 to 1.5 fF on each of CLKD1 to CLKD4 and CLKDB, and CLK 1.26 fF, all switched on every clock edge whatever the data. That wiring is the target of the placer's compaction.
+With D held high the cell draws 1.009 times its D-low energy, which the project's own row cpsff_1_energy_high_over_low holds to at most 1.05. ratio_idle is 0.872 and ratio_25 is 0.873, so the cell still misses both stretch rows of the specification (at most 0.8), while the schematic alone reads 0.575 and 0.618. The difference is the wiring that the generator draws: each chain net carries 1.0 to 1.5 fF, switched on every clock edge whatever the data. The CLK to Q delay is measured at the first edge of the 100% pattern, from CLK to Q through 50% of VDD at the pins of each flip-flop.
 
 ## Planted faults
 
@@ -138,10 +148,12 @@ Both faults are [[fault]] entries of signoff/finch_pulse.toml. The faults check 
 
 | fault | patch | row | result |
 |---|---|---|---|
-| stage_removed | tests/faults/stage_removed.patch: XC3 and XC4 removed from schematic and recipe, XC5 driven from CLKD2 | cpsff_1_capture_margin | fails at all 12 points, from -86.2% (sf, -40 C, 20 ps) to -29.2% (ss, 125 C, 0.3 ns); the pulse at ss 125 C is 261 ps at 20 ps and 370 ps at 0.3 ns, against captures of 368 ps and 479 ps |
-| wide_p1 | tests/faults/wide_p1.patch: XP1 1.80 um wide in two fingers, moved over XN5 in the recipe | cpsff_1_x_discharge | fails at all 6 points, from 18.5% to 35.1% of VDD (sf, -40 C) |
+| stage_removed | tests/faults/stage_removed.patch: XC3 and XC4 removed from the schematic, XC5 driven from CLKD2, and the recipe given the drawn column order less those two columns | cpsff_1_capture_margin | fails at all 12 points, from -181.2% (sf, -40 C, 20 ps) to -57.9% (ss, 125 C, 0.3 ns); the pulse at ss 125 C is 197 ps at 20 ps and 307 ps at 0.3 ns, against captures of 372 ps and 486 ps |
+| wide_p1 | tests/faults/wide_p1.patch: XP1 0.60 um wide in two fingers of 0.30 um | cpsff_1_x_discharge | fails at all 6 points, from 19.1% to 36.7% of VDD (sf, -40 C) |
 
-The chain is not uniform, because XC4P carries much of its delay, so the stage-removal patch names the pair it removes. Removing the outer pair XC1 and XC2 instead (XC3 then driven by CLK) takes less of the pulse away. That variant is kept as tests/cases/cellgen/outer_pair.spice with the column order tests/cases/cellgen/outer_pair.recipe, which ctest draws as cellgen.outer_pair. Drawn from these files, extracted by `signoff extract` and run with the pulse bench through `signoff sim` at tt, ss and sf, it missed the capture margin row at -40 C at every corner (least 8.96% at sf with 0.3 ns, 13.3% at ss with 0.3 ns) and held it at 125 C (least 25.7% at sf with 0.3 ns, 30.6% at ss with 0.3 ns). The outer pair would therefore also be caught by the row, though not at ss 125 C.
+The stage-removal patch gives its recipe a fixed column order, because none of the six orders that the search found for the shorter chain routed. The widened P1 is drawn in two fingers for the same reason: a single 0.60 um finger left no searched order that routed.
+
+The chain is not uniform, because XC4P carries much of its delay, so the stage-removal patch names the pair it removes. Removing the outer pair XC1 and XC2 instead (XC3 then driven by CLK) takes less of the pulse away. That variant is kept as tests/cases/cellgen/outer_pair.spice with the searched recipe tests/cases/cellgen/outer_pair.recipe, which ctest draws as cellgen.outer_pair (10.56 um wide). Drawn from these files on the commit named above, extracted by `signoff extract` and run with the pulse bench through `signoff sim` at tt, ss and sf on a copy of the project, it missed the capture margin row at -40 C at every corner and slew (least 8.1% at tt with 0.3 ns) and held it at 125 C (least 27.2% at sf with 0.3 ns, 29.4% at ss with 0.3 ns). The outer pair would therefore also be caught by the row, though not at ss 125 C.
 
 ## Benches
 

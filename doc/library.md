@@ -37,11 +37,11 @@ The table is measured from the kit's GDS and LEF by tools/measure_kit.py, which 
 
 ## Cells
 
-The drawn cells are compared with the kit's flip-flops of the same row height. Width and area are cellgen's report for the current schematic (`make`), and signoff's lvs item gives the same area (fp_cpsff_1.area_um2 = 52.618 in the signoff run of the commit "fp_cpsff_1 with the conditional discharge, its energy bench and two planted faults"). The kit's figures are read from its LEF and CDL netlist. Clock gate width is the total width of the transistors whose gate is the CLK pin.
+The drawn cells are compared with the kit's flip-flops of the same row height. Width and area are cellgen's report for the current schematic (`make`), and signoff's lvs item gives the same area (fp_cpsff_1.area_um2 = 45.36 in the signoff run of the commit "Placer that finds the column order; fp_cpsff_1 compacted and its chain sized again"). The kit's figures are read from its LEF and CDL netlist. Clock gate width is the total width of the transistors whose gate is the CLK pin.
 
 | cell | width (um) | area (um2) | transistors | CLK gate width (um) |
 |---|---|---|---|---|
-| fp_cpsff_1 | 13.92 | 52.62 | 25 | 1.00 |
+| fp_cpsff_1 | 12.00 | 45.36 | 25 | 1.00 |
 | sg13g2_dfrbp_1 (kit) | 13.92 | 52.62 | 34 | 1.86 |
 | sg13g2_dfrbpq_1 (kit) | 12.96 | 48.99 | 32 | 1.86 |
 
