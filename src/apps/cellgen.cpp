@@ -164,6 +164,7 @@ int main(int argc, char** argv) {
             std::printf("pin %s %s %s\n", pin.net.c_str(), pin.device.c_str(), pin.at_gate ? "gate" : "diffusion");
           }
           for (const auto& probe : recipe.probes) std::printf("probe %s\n", probe.c_str());
+          if (recipe.max_contacts > 0) std::printf("contacts %d\n", recipe.max_contacts);
         }
       }
       return 0;

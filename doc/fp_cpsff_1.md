@@ -62,7 +62,7 @@ The drawn order, from left to right, is XO, XL1, I1, XL2, N2, N1 under P2, XN5, 
 
 The first column is the cell of the commit "fp_cpsff_1 with the conditional discharge, its energy bench and two planted faults" (P1 0.45 by 1.30 um, XC4P 0.40 um, three column orders written in the recipe), and the second the cell of the commit "Placer that finds the column order; fp_cpsff_1 compacted and its chain sized again", both from `signoff run signoff/finch_pulse.toml` on their commit. The width aimed at was 21 sites and the wiring 8 fF, and neither is reached. Sixteen gate positions at the contacted pitch of 0.51 um, the long gates of XC4P, XL2 and P1 and the three breaks come to 25 sites. Five chain inverters cannot all share diffusion, because the output of one is only the gate of the next. The wiring fell by 0.8 fF only: each inverter output still joins an nMOS and a pMOS contact strip across the cell, and the chain nets carry 1.0 to 1.5 fF each, against 0.89 fF for all of sg13g2_inv_1. The energy fell by more than the wiring, because P1 is now short and its gate area no longer loads X.
 
-`make sweep` draws the cell at every XC4P length from 0.35 to 1.00 um in steps of 0.05 um. On this commit every length routed, 0.35 to 0.55 um at 12.00 um wide, 0.60 to 0.80 um at 12.96 um and 0.85 to 1.00 um at 12.48 um. CI runs the two ends of the sweep as ctest cases (cellgen.xc4p_350n and cellgen.xc4p_1000n), not the whole sweep, which takes about three minutes on six cores.
+`make sweep` draws the cell at every XC4P length from 0.35 to 1.00 um in steps of 0.05 um. On this commit every length routed, 0.35 to 0.55 um at 12.00 um wide, 0.60 to 0.80 um at 12.96 um and 0.85 to 1.00 um at 12.48 um. CI runs the two ends of the sweep as ctest cases (cellgen.xc4p_350n and cellgen.xc4p_1000n), not the whole sweep, which took 107 s on six cores.
 
 ## Sizing
 
