@@ -14,29 +14,85 @@ KIT_JSON := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_
 
 CMAKE_DIR := build/cmake
 CELLGEN := $(CMAKE_DIR)/src/apps/cellgen
+FPCHAR := $(CMAKE_DIR)/src/char/fpchar
+FPLIB := $(CMAKE_DIR)/src/liberty/fplib
+FPVERILOG := $(CMAKE_DIR)/src/liberty/fpverilog
+
+# the Liberty corners, by folder
+CORNERS := tt_1p20V_27C ss_1p08V_125C
 
 GDS := $(DRAWN:%=build/gds/%.gds)
 LEF := $(DRAWN:%=build/lef/%.lef)
+EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner)/finch_pulse_$(corner).lib)
+VERILOG := $(DRAWN:%=build/verilog/%.v)
+CHARACTERISED := build/char/characterised
 
-.PHONY: all generator tests-built fresh sweep views check unit pytest signoff pending rules clean
+.PHONY: FORCE all cells generator tools tests-built fresh fresh-lib sweep views char liberty verilog lib-only check unit pytest cell-tests signoff \
+        pending rules clean
 
-all: $(GDS) $(LEF)
+all: cells liberty verilog
 
-generator:
+cells: $(GDS) $(LEF)
+
+generator: $(CELLGEN)
+
+tools: $(FPCHAR) $(FPLIB) $(FPVERILOG)
+
+# cmake decides whether a tool is rebuilt; a tool that was not rebuilt keeps its time, so nothing after it reruns
+$(CELLGEN) $(FPCHAR) $(FPLIB) $(FPVERILOG): FORCE
 	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
-	cmake --build $(CMAKE_DIR) -j $(JOBS) --target cellgen
+	cmake --build $(CMAKE_DIR) -j $(JOBS) --target $(notdir $@)
+
+FORCE:
 
 tests-built: generator
 	cmake --build $(CMAKE_DIR) -j $(JOBS)
 
-build/gds/%.gds build/lef/%.lef: cells/%.spice generator
+build/gds/%.gds build/lef/%.lef: cells/%.spice $(CELLGEN)
 	mkdir -p build/gds build/lef
 	$(CELLGEN) $* --schematic cells/$*.spice --gds build/gds/$*.gds --lef build/lef/$*.lef
 
 # a build from scratch, for copies of the project whose build folder names another source tree
 fresh:
 	rm -rf $(CMAKE_DIR)
-	$(MAKE) --no-print-directory all
+	$(MAKE) --no-print-directory cells
+
+# the netlist that signoff extracts is the one characterised
+build/extracted/%.spice: build/gds/%.gds
+	signoff extract signoff/finch_pulse.toml $* --out build/signoff/extract_$* > /dev/null
+
+char: $(CHARACTERISED)
+
+$(CHARACTERISED): $(EXTRACTED) $(FPCHAR)
+	rm -f $@
+	for cell in $(DRAWN); do
+	  $(FPCHAR) $$cell --netlist build/extracted/$$cell.spice --corners tt,ss -j $(JOBS) --out build/char
+	done
+	touch $@
+
+liberty: $(LIBS)
+
+build/lib/%.lib: $(CHARACTERISED) $(FPLIB)
+	corner=$$(basename $$(dirname $@))
+	$(FPLIB) --corner $$corner --logs build/char/$$corner --lef build/lef --out $@ $(DRAWN)
+
+# the Liberty written again from the logs in build/char, with no simulation
+lib-only: tools
+	for corner in $(CORNERS); do
+	  $(FPLIB) --corner $$corner --logs build/char/$$corner --lef build/lef \
+	    --out build/lib/$$corner/finch_pulse_$$corner.lib $(DRAWN)
+	done
+
+# the same from an empty generator build folder, for the planted Liberty fault
+fresh-lib:
+	rm -rf $(CMAKE_DIR)
+	$(MAKE) --no-print-directory lib-only
+
+verilog: $(VERILOG)
+
+build/verilog/%.v: build/lib/tt_1p20V_27C/finch_pulse_tt_1p20V_27C.lib $(FPVERILOG)
+	$(FPVERILOG) --lib $< --out $@ $*
 
 # every XC4P length of the pulse chain from 0.35 to 1.00 um, each searched, placed and routed
 XC4P_LENGTHS := 350 400 450 500 550 600 650 700 750 800 850 900 950 1000
@@ -58,8 +114,10 @@ sweep: generator
 	[ $$failed = 0 ]
 
 views: all
-	mkdir -p lef
+	mkdir -p lef verilog
 	cp $(LEF) lef/
+	for corner in $(CORNERS); do mkdir -p lib/$$corner && cp build/lib/$$corner/*.lib lib/$$corner/; done
+	cp $(VERILOG) verilog/
 
 rules:
 	python3 src/rules/gen_rules.py $(KIT_JSON) src/rules/sg13g2_rules.h
@@ -73,8 +131,16 @@ unit: tests-built
 
 pytest: $(PY) generator
 	rm -f build/ngspice_pytest.txt
-	FP_BUILD_DIR=$(CMAKE_DIR) FP_NGSPICE_TALLY=$(CURDIR)/build/ngspice_pytest.txt $(PY) -m pytest -q tests
+	FP_BUILD_DIR=$(CMAKE_DIR) FP_NGSPICE_TALLY=$(CURDIR)/build/ngspice_pytest.txt $(PY) -m pytest -q tests \
+	  --ignore=tests/test_char.py --ignore=tests/test_race.py
 	echo "ngspice runs in pytest: $$(cat build/ngspice_pytest.txt 2>/dev/null | wc -l)"
+
+# tests on the extracted cell and its Liberty, once both are written
+cell-tests: $(PY) liberty
+	rm -f build/ngspice_cell_tests.txt
+	FP_BUILD_DIR=$(CMAKE_DIR) FP_NGSPICE_TALLY=$(CURDIR)/build/ngspice_cell_tests.txt $(PY) -m pytest -q \
+	  tests/test_char.py tests/test_race.py
+	echo "ngspice runs in the cell tests: $$(cat build/ngspice_cell_tests.txt 2>/dev/null | wc -l)"
 
 signoff: all
 	signoff run signoff/finch_pulse.toml
@@ -88,7 +154,10 @@ check:
 	@stage() { local name=$$1; shift; local start=$$(date +%s); "$$@"; echo "stage $$name: $$(( $$(date +%s) - start )) s"; }
 	stage unit $(MAKE) --no-print-directory unit
 	stage pytest $(MAKE) --no-print-directory pytest
-	stage views $(MAKE) --no-print-directory all
+	stage views $(MAKE) --no-print-directory cells
+	stage characterisation $(MAKE) --no-print-directory char
+	stage liberty $(MAKE) --no-print-directory liberty verilog
+	stage cell-tests $(MAKE) --no-print-directory cell-tests
 	stage signoff $(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending
 

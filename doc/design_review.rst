@@ -153,7 +153,7 @@ The four fixes above add four rules for pulsed cells. A is a hold criterion on t
      - The D equal to Q trials add 108 hold trials for each pulsed cell and corner (rise and fall, 3 by 3 points, six trials each). The window to X restore also adds up to about 0.2 CPU-s to every hold trial, because a run at ss 125 C cost about 0.1 CPU-s a simulated ns. For six pulsed cells at tt and ss this comes to about 970 CPU-s, 40% more than the 2,400 CPU-s of the characterisation stage, and the stage budgets of CI already add up to 60 minutes.
      - high
      - Judge both criteria in the same trial. End each trial when X has restored, not after a fixed 2 ns. Start each D equal to Q search from the D unequal to Q value so that it takes two trials where it is not the worst. Count these trials in the budget that is measured on fp_cpsff_1.
-     - No test yet.
+     - The characteriser judges both criteria in one hold trial and writes the worse (doc/characterisation.md, Setup and hold). Each edge is watched for a fixed 0.8 ns plus half the clock ramp, which covers the pulse and the restore of X at tt and ss, rather than until X has restored. The unit test char.hold_worse_criterion takes the worse criterion in both orders, and tests/test_char.py compares one hold value with a direct sweep of the D offset. The hold searches of fp_cpsff_1 cost 84 CPU-s at both corners.
    * - A
      - After a 0 is stored, nodes Z and TAIL stay low. When D rises later in the cycle, N1 shares X with them. With D rising 0.4 to 1.8 ns after the edge at sf 125 C, while CLK was still high, X fell to 36 to 37% of VDD and S rose to 0.31 V (29% of VDD). With D rising 150 ps after the edge at ss 125 C, S rose to 0.416 V (38.5% of VDD). For a stored 0 the hold window ends when the pulse closes, because X never fell, so no trial and no row sees this. Q held in every run (tt at -40 and 27 C, ss at 125 C, sf at -40 and 125 C, ff at -40 C).
      - medium
@@ -163,7 +163,7 @@ The four fixes above add four rules for pulsed cells. A is a hold criterion on t
      - The pass rule of the search is not stated. With P1 1.8 um long at ss 125 C, the 0 that follows a 1 was stored correctly down to a 0.6 ns period, but its CLK to Q was 356 ps against 200 ps at an 8 ns period (224 ps at 0.8 ns). At 0.5 ns the 0 was lost. A stored-or-not rule would write min_period near 0.55 ns, where the Liberty delay is 78% optimistic.
      - medium
      - A trial fails on a wrong value, or on a CLK to Q at either edge more than 10% over its value at a long period, the same 10% as setup and hold.
-     - No test yet.
+     - The least period search of the characteriser uses this rule at every storing edge of four (doc/characterisation.md, Pulse width and least clock period). The unit test char.period_worst_edge takes the worst edge first and last, tests/test_char.py runs a second deck of its own 3% above and 3% below the tt min_period (it passes above and fails below), and signoff's arcs check runs the pulse widths.
    * - B
      - OpenSTA 3.1.0 prints an empty min period section when no Liberty pin has min_period. With -violators it also prints nothing when the period is met. A report reader that fails only on VIOLATED rows therefore passes a block whose Liberty has lost min_period.
      - medium
@@ -198,7 +198,7 @@ The four fixes above add four rules for pulsed cells. A is a hold criterion on t
      - D sets the ramp rule for benches only. If the characterisation decks ramp over the index value itself, the Liberty's 0.3 ns point is simulated at 0.18 ns. The falling CLK to Q of the unsized schematic at ss 125 C is 259 ps at 0.18 ns and 296 ps at 0.3 ns, 12.5% apart.
      - low
      - The deck writer and the benches share one ramp rule (slew over 0.6, for clock and data), with a unit test on a written deck.
-     - The deck writer's unit test on a written deck, not built yet (plan:review:deck_ramp). signoff's arcs check, which compares within 5% at the 0.3 ns point, does not run yet because no cell is characterised.
+     - tests/test_char.py measures in ngspice the 20% to 80% time of the CLK and D sources of written decks, and the unit test char.ramp_rule checks the ramp points. signoff's arcs check passes the delay and slew tables of fp_cpsff_1 at tt and ss within 5% or 2 ps.
    * - D and B
      - At ss_150 the rows run at -40 and 125 C, so max_transition and min_period at 150 C have no row behind them. On the unsized schematic the margin at 150 C was within one point of that at 125 C. With P1 1.8 um long, X restore grew from 2.03 ns at 125 C to 2.15 ns at 150 C.
      - low

@@ -6,7 +6,7 @@ finch-pulse is a library of low-clock-power flip-flops for IHP SG13G2 at 1.2 V: 
 
 | cell | function | status |
 |---|---|---|
-| fp_cpsff_1 | rising-edge D flip-flop, clocked-pair-shared implicit pulse with conditional discharge | drawn, with pulse, keeper and energy benches and two planted faults; Liberty and Verilog not yet written |
+| fp_cpsff_1 | rising-edge D flip-flop, clocked-pair-shared implicit pulse with conditional discharge | drawn and characterised at tt and ss, with pulse, keeper, energy and race benches and three planted faults |
 | fp_cdmff_1, fp_detff_1, fp_detffg_1 | CDMFF, dual-edge, clock-gated dual-edge | not drawn yet |
 | fp_cpsff_2, fp_cpsffr_1, fp_cpsffsc_1, fp_cpsff2b_1, fp_detffr_1 | drive, reset, scan and two-bit variants | not drawn yet |
 
@@ -16,13 +16,16 @@ Everything not built yet is a row of signoff/pending.
 
 | command | does |
 |---|---|
-| `make` | builds the generator and every drawn cell's GDS and LEF under build/ |
-| `make views` | copies the built LEF into lef/, which is committed |
+| `make` | builds the generator and every drawn cell's GDS and LEF, extracts and characterises each cell at tt and ss, and writes its Liberty and Verilog model under build/ |
+| `make cells` | builds the GDS and LEF only |
+| `make char`, `make liberty`, `make verilog` | the characterisation, the Liberty at tt and ss, and the Verilog models (doc/characterisation.md) |
+| `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, which are committed |
 | `make sweep` | draws fp_cpsff_1 at every XC4P length from 0.35 to 1.00 um and fails if one does not route (not part of `make check`) |
-| `make fresh` | the same as `make` from an empty generator build folder, which the planted faults use in their copies of the project |
-| `make check` | the test command: unit tests (ctest, pytest), `make`, `signoff run signoff/finch_pulse.toml`, and the pending list |
+| `make fresh` | the same as `make cells` from an empty generator build folder, which the planted layout faults use in their copies of the project |
+| `make fresh-lib` | writes the Liberty again from the characterisation logs with a freshly built writer, for the planted Liberty fault |
+| `make check` | the test command: unit tests (ctest, pytest), `make`, the tests on the extracted cell and its Liberty (`make cell-tests`), `signoff run signoff/finch_pulse.toml`, and the pending list; each stage prints its time |
 
-`make` needs cmake, a C++17 compiler, Boost and the kit under `$PDK_ROOT/ihp-sg13g2`. `make check` also needs Python 3 with venv (it installs pytest, gdstk and klayout into build/venv), ngspice, and `signoff`.
+`make cells` needs cmake, a C++17 compiler, Boost and the kit under `$PDK_ROOT/ihp-sg13g2`, and `make` also ngspice and `signoff`, whose `signoff extract` writes the netlist that is characterised. `make check` also needs Python 3 with venv (it installs pytest, gdstk and klayout into build/venv), ngspice, and `signoff`.
 
 ## Sign-off
 
@@ -36,9 +39,9 @@ The locked limits in signoff/*.limits.toml are copies of the project's specifica
 |---|---|
 | cells/ | schematic netlists, one a cell |
 | benches/ | ngspice benches that signoff runs over the corners (energy benches at tt only) |
-| src/ | rules header and its generator, geometry core, placer and its column order search, router, LEF writer, cell recipes |
+| src/ | rules header and its generator, geometry core, placer and its column order search, router, LEF writer, cell recipes, characteriser (char), Liberty and Verilog writers (liberty) |
 | tools/ | KLayout Python tools (kit measurement) |
 | signoff/ | configurations, locked limits, pending list |
-| lef/ | committed views |
+| lef/, lib/, verilog/ | committed views |
 | doc/ | library template, cell notes, review table |
 | tests/ | unit tests, cases/, fixtures/, faults/ |

@@ -1,43 +1,127 @@
 # Characterisation
 
-Characterisation is not built yet. No cell has Liberty or a Verilog model, and the items that need them stand on signoff/pending. This page holds the rules that the characterisation driver, the Liberty writer and the block's timing script must follow when they are written.
+Each drawn cell is characterised by the project's own driver, fpchar (src/char), on the netlist that `signoff extract` writes (build/extracted/CELL.spice) with the kit's model sections for the corner. fpchar writes one ngspice deck for each kind of measurement, runs it in ngspice's pipe mode and keeps the whole transcript of the process as a log under build/char/CORNER/CELL/. The Liberty writer, fplib (src/liberty), reads those logs and nothing else, and writes one library a corner, build/lib/CORNER/finch_pulse_CORNER.lib. The Verilog writer, fpverilog, reads the typical library and writes build/verilog/CELL.v. `make views` copies both into lib/ and verilog/, and signoff's rebuilt check holds the committed copies to the built ones.
+
+| make target | does |
+|---|---|
+| `make char` | extracts each drawn cell with `signoff extract` and runs fpchar at tt and ss |
+| `make liberty` | writes build/lib/tt_1p20V_27C and build/lib/ss_1p08V_125C from the logs |
+| `make verilog` | writes build/verilog/CELL.v from the tt library |
+| `make lib-only` | writes the libraries again from the logs already in build/char, with no simulation |
+
+## Corners
+
+| corner | Liberty folder | MOS section | VDD | temperature |
+|---|---|---|---|---|
+| tt | tt_1p20V_27C | mos_tt | 1.20 V | 27 C |
+| ss | ss_1p08V_125C | mos_ss | 1.08 V | 125 C |
+
+The resistor and capacitor sections are res_typ and cap_typ at every corner, as in signoff's decks. The extracted netlist holds only MOS devices and wiring capacitance, so these sections do not change a figure. ss runs after tt and starts its searches from the tt results.
 
 ## Tables
 
-Characterisation runs on the netlist that `signoff extract` writes (build/extracted/CELL.spice), with the kit's model headers for the corner.
+| table | Liberty group | axes | index |
+|---|---|---|---|
+| CLK to Q delay and slew, rise and fall | Q, timing rising_edge | clock slew, load | 0.0186, 0.05, 0.1, 0.2, 0.3 ns by 0.001, 0.01, 0.04, 0.12, 0.3 pF |
+| output switching energy | Q, internal_power related to CLK | clock slew, load | as the delay tables |
+| setup and hold, D rising and falling | D, setup_rising and hold_rising | data slew, clock slew | 0.0186, 0.3, 1.263 ns by 0.0186, 0.1, 0.3 ns |
+| minimum pulse width, CLK high and low | CLK, min_pulse_width | clock slew | 0.0186, 0.1, 0.3 ns |
+| least clock period | CLK, min_period | none | worst of clock slews 0.0186 and 0.1 ns |
+| clock energy with D equal to Q | CLK, internal_power with when | clock slew | 0.0186 to 0.3 ns, as the delay tables |
+| data pin energy with the clock low | D, internal_power | data slew | 0.0186, 0.1, 0.3, 0.6, 1.263 ns |
+| leakage | leakage_power with when | none | each of the eight states of CLK, D and Q |
+| pin capacitance | CLK and D, rise and fall | none | at the sharpest edge of the pin's energy table |
 
-| table | axes | points |
-|---|---|---|
-| CLK to Q delay and slew, each edge that stores (both edges for dual-edge cells) | clock slew, output load | 5 by 5 |
-| setup and hold, rise and fall, each storing edge, on D | data slew, clock slew | 3 by 3 |
-| setup and hold on SCD, SCE and the second bit's D | data slew, clock slew | 2 by 2 |
-| recovery and removal (RESET_B cells) | reset slew, clock slew | 2 by 2 |
-| minimum pulse width, CLK high and low, RESET_B low | clock slew | 3 |
-| internal power, CLK and D, and output switching | input slew, output load | as the delay tables |
-| leakage, each stable state | none | one value a state |
-| pin capacitance | none | rise and fall |
-
-Loads run from 0.001 pF to 0.3 pF and data slews from 0.0186 ns to 1.263 ns, as in the kit's tables. Master-slave cells, and dual-edge cells that are not pulsed, keep the clock axis to 1.263 ns. Delays are taken at 50% of VDD. A setup or hold value is the data offset at which the CLK to Q delay has grown by 10% over its value with data settled long before. Pulsed cells add the rules below.
+Delays are taken at 50% of VDD and slews from 20% to 80%, as in the kit's Liberty. The title line of every deck states these thresholds, and the Liberty writer takes them from the logs. The CLK max_transition of every pulsed cell is exactly 0.3 ns and the clock index ends there. The pulsed cells are the CPSFF family, fp_cdmff_1 and fp_detffg_1, whose clocked flip-flop runs on a pulse made at each clock edge. Master-slave cells, and dual-edge cells that are not pulsed, will keep the clock axis to 1.263 ns. Setup, hold, pulse width and period trials load Q with 0.01 pF.
 
 ## Input edges
 
-Every slew on an index, a bench parameter or a deck is the 20% to 80% time, as in the kit's Liberty. A source is therefore a straight ramp over the slew divided by 0.6, from rail to rail. The deck writer and the benches share this rule. Each bench defines its clock ramp from clk_slew in the deck itself, and the deck writer must have a unit test that checks the ramps of a written deck (plan:review:deck_ramp on signoff/pending).
+Every slew on an index, a bench parameter or a deck is the 20% to 80% time, as in the kit's Liberty. A source is therefore a straight ramp over the slew divided by 0.6, from rail to rail. The deck writer and the benches share this rule, and tests/test_char.py measures the 20% to 80% time of the CLK and D sources of written decks in ngspice.
 
-The CLK max_transition of every pulsed cell is exactly 0.3 ns, and its clock index ends there. The pulsed cells are the CPSFF family, fp_cdmff_1 and fp_detffg_1, whose clocked flip-flop runs on a pulse made at each clock edge. The capture margin rows run at 20 ps and 0.3 ns, which is the edge this limit promises.
+A minimum pulse width shorter than the clock ramp is applied as a triangle whose edges keep the slope of the full ramp and cross 50% of VDD the pulse width apart.
 
-## Setup and hold of a pulsed cell
+## Runs
 
-A trial of a hold search fails when either of these holds:
+A job is one table, or the delay and energy grid of one corner. Each job has its own deck and one ngspice process, which runs every trial of the job with `alterparam` and `reset`, one thread a process. Two jobs run at a time (`-j`, JOBS in the Makefile). Search trials run with a largest time step of 10 ps. The error of that step is held under 1 ps by one comparison at a 1 ps step in tests/test_char.py. Delay points take 100 ps of step for each pF of load, from 10 ps up to at most 25 ps, because the output edges at large loads are slow. At ss, 25 ps against 10 ps moved the delays at 0.3 pF by 0.4 ps, their slew by 0.1 ps and the output energy by 0.03%.
 
-- the CLK to Q delay has grown by 10% over its value with data settled long before;
-- Q does not keep the value that D had at the storing edge until the pulse has closed and node X has restored (X above 90% of VDD), or until the next storing edge where Q is watched that long.
+Each trial starts from the stored state that it needs, set by `.ic` on the cell's state node S and its inverse SB, with the clock at rest. The operating point then settles the pulse chain, node X and the floating nodes of the stack, so no clock edge is spent on setting the state. fpchar prints the runs, searches and CPU time of each job, and at the end the number of ngspice processes and runs, the CPU time of all ngspice processes and the elapsed time.
 
-The trials include D equal to Q at the edge and then moving, where there is no CLK to Q delay to judge. The worst value of the criteria is written. The delay rule alone can accept data that overwrites Q after the pulse has closed (Design review table, Cases from a second reading of the specification, case 1).
+## Searches
 
-## Least clock period
+Setup, hold, pulse widths and the least period are found by a bracketed secant search of at most six trials (src/char/search.cpp). Each trial gives a figure that is at most zero where the trial passes, and passing must grow with the searched value. The search widens its start bracket outwards, one trial at a time, until the lower end fails and the upper end passes. It then narrows the bracket with secant steps that carry the Illinois weight. It takes a bisection instead wherever two steps together did not halve the bracket, or where an end of the bracket lies 0.4 or more from zero. A failed capture reads +1 and a trial judged on the kept value about +-0.5, while a growing delay stays nearer zero, so such an end marks a step rather than a slope. It stops when the bracket is 4 ps wide or less, when six trials are spent, or, on a slope, when a trial's figure is within 0.005 of zero. The value written is the secant root of the last bracket, or its middle where the bracket ends on a step. A bracket that is not closed within six trials, or a figure that passes at the least value searched, is a failed search. fpchar then names it in the log and on stderr, exits with status 1, and the Liberty writer refuses the log.
 
-For every pulsed cell the least clock period is searched at each Liberty corner with alternating data (0, 1, 0, 1 at successive edges), so that node X must restore between captures. A trial fails on a wrong stored value, or on a CLK to Q at either data edge more than 10% over its value at a long period. The result is written as min_period on CLK. block/sta.tcl reports the min period section without -violators, and its reader fails when the section has no row while a pulsed cell is in the netlist.
+A search starts from the point before it. Within a table, the first point of a row starts from the row before, moved by the shift that the row's first point showed. At ss, each point starts from the tt value, scaled by the ratio of the two corners' reference delays and moved by the miss of the point searched before it. The start bracket is 32 ps wide around such a guess.
+
+## Setup and hold
+
+A setup trial starts with Q at the old value and D equal to it. D moves to the new value at the searched offset before the CLK edge, and the trial fails when Q does not hold the new value 0.8 ns after the edge, or when the CLK to Q delay has grown by more than 10% over its value with D settled 0.9 ns before the edge. Setup of a pulsed cell can be negative and is written as found.
+
+A hold trial holds two edges, and its figure is the worse of the two criteria:
+
+- At the first edge D differs from Q, so the edge changes Q, and D returns at the searched offset after the edge. The trial fails when the CLK to Q delay has grown by more than 10% over its value with D returning 1.2 ns after the edge, or when Q does not keep the new value.
+- At the second edge D equals Q, and D then moves at the same offset. The trial fails when Q leaves its rail by more than half the supply before the pulse has closed and node X has restored. This is the case where the delay rule alone has no delay to judge and would accept data that overwrites Q after the edge (Design review table, Cases from a second reading of the specification, case 1).
+
+Hold of a pulsed cell is close to its pulse width, so it is large and positive.
+
+## Pulse width and least clock period
+
+A pulse width trial stores a 1 and then a 0, each through a clock pulse of the searched width (CLK high), or through the rising edge that ends a low phase of the searched width (CLK low). It fails on a wrong stored value, or on a CLK to Q delay of either edge more than 10% over its value at 1 ns.
+
+The least clock period is searched with alternating data (0, 1, 0, 1 at successive edges), with D moving at each falling clock edge, so that node X must restore between captures. A trial fails on a wrong stored value, or on a CLK to Q delay at any of the four storing edges more than 10% over its value at a 2.5 ns period. It is searched at clock slews of 0.0186 and 0.1 ns and the worse result is written as min_period on CLK. The 0.3 ns edge is left out because its ramp alone sets a 1 ns period, which a 50% duty clock cannot go below. block/sta.tcl is to report the min period section without -violators, and its reader is to fail when the section has no row while a pulsed cell is in the netlist.
+
+## Energy, leakage and capacitance
+
+Energies are taken from the VDD source over a window from just before an input edge until just before the next one. Leakage over such a window is below 0.01 fJ and is not removed. The energy of a clock edge that stores a new value belongs to the CLK to Q arc, as in the kit's Liberty: the arc's rise_power is that energy less the charge of the load (load times VDD squared), and its fall_power is the energy as drawn. The CLK pin's groups carry the idle edges, with D equal to Q (`!D&!Q` and `D&Q`), and give zero rise energy where D differs from Q. The D pin's energy is taken with the clock low.
+
+Leakage is the supply current at the end of a 200 ns transient that starts from the forced state, for each of the eight states of CLK, D and Q. The state is checked on Q at the end of the run. cell_leakage_power is the mean of the eight.
+
+Pin capacitance is the charge that the pin's source delivers over its edge, divided by VDD, at the sharpest edge of the pin's energy table. The CLK edges are idle ones.
+
+## Logs and the Liberty writer
+
+The title line of each deck names the cell, the kind of measurement, the corner folder, process, VDD, temperature and thresholds. The log holds it each time ngspice loads the circuit, every `alterparam` line, ngspice's own line with the temperature of each analysis, every measurement block, and one `fp_result` line for each search with the clock slew, data slew and value. fplib refuses, naming the file and line:
+
+- a log whose corner differs from the corner being written, or whose conditions differ from the other logs of the corner;
+- an analysis at a temperature other than the title's, or a supply measured away from the title's VDD by more than 1 mV;
+- a missing or failed measurement, an unparsed measurement line and a garbled number;
+- a failed search (`fp_failed`), a table with a point missing, and a run that did not store or hold the values it was written for.
+
+The process, VDD and temperature of the library, its operating conditions and thresholds are taken from the logs. The area is read from the cell's LEF.
+
+## Verilog model
+
+The model is a rising-edge flip-flop with no reset that starts unknown. Its specify block gives the CLK to Q path delays at a 0.05 ns clock slew and a 0.01 pF load, the greatest setup, hold and pulse width values of the tables, and min_period, all from the tt library. The notifier drives nothing, so a timing-check violation in a logic simulation does not force the state to X. iverilog reads the model with -gspecify. Yosys reads it without -specify, and with -specify it refuses $setuphold with a notifier, $width and $period.
+
+## Checks against second simulations
+
+tests/test_char.py runs after the Liberty is written (`make cell-tests`, with tests/test_race.py) and compares the committed kinds of figure with simulations of its own. The results below are from its run on the committed lib/ files.
+
+| figure | second simulation | result |
+|---|---|---|
+| ramp of a written deck | the 20% to 80% time of CLK and D, measured in ngspice | equal to the slew asked for, within 0.5% |
+| 10 ps step of a search trial | the same setup trial at a 1 ps step | 287.02 ps against 286.58 ps of CLK to Q |
+| setup, D rising, 0.3 ns data and 0.1 ns clock slew | an own deck swept at 2 ps steps around the value | 20.89 ps against a change at 19.89 ps |
+| hold, D rising, same point | the same | 260.65 ps against a change at 257.65 ps |
+| CLK capacitance | the CLK pin share of benches/energy_cpsff_1.sp | 3.71 fJ a cycle (2.58 fF times VDD squared) against 4.08 fJ, within the 20% allowed |
+| min_period at tt | an own deck with alternating data at 0.1 ns clock slew | passes 3% above 387.5 ps and fails 3% below |
+
+The energy bench reads about 10% more than the pin capacitance, because its sg13g2_buf_2 driver draws part of its own energy with the load (tests/test_energy.py).
+
+## Cost
+
+The run that wrote the committed lib/ files characterised fp_cpsff_1 at tt and ss with 545 ngspice trials in 22 processes, 206.8 CPU-s of ngspice and 108 s on two cores (`make liberty` with JOBS=2 under `taskset -c 0,1`). The plan's budget for this cell is 270 CPU-s, a ninth of 2,400 CPU-s. Runs of the same trials on this machine have differed by several per cent in CPU time, and CI prints the figures of its own run in the characterisation stage.
+
+| job, both corners | runs | CPU-s |
+|---|---|---|
+| delay and output energy, 25 points | 50 | 27.5 |
+| hold, rise and fall | 207 | 84.4 |
+| setup, rise and fall | 156 | 39.0 |
+| minimum pulse width, high and low | 68 | 26.5 |
+| least period | 28 | 14.0 |
+| clock energy, data energy, leakage | 36 | 15.3 |
+
+The two hold criteria share one trial, so the pulsed hold rule costs a longer trial and no second search. The hold searches of both corners took 84 CPU-s. The design review estimated about 970 CPU-s for the rule over six pulsed cells at tt and ss, with separate trials for D equal to Q (Design review table, change A). Most hold searches spend all six trials, because Q either keeps its value or flips, so the search cannot interpolate and bisects.
 
 ## Block clock slew
 
-block/sta.tcl reports max slew with the propagated clock at every corner and fails on any pulsed CLK pin over its max_transition, because signoff's clock slew limit belongs to its block checks and this library's configuration runs only the routed DRC and LVS on the block.
+block/sta.tcl is to report max slew with the propagated clock at every corner and fail on any pulsed CLK pin over its max_transition, because signoff's clock slew limit belongs to its block checks and this library's configuration runs only the routed DRC and LVS on the block.

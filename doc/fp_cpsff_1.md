@@ -142,14 +142,47 @@ benches/energy_cpsff_1.sp runs the cell and sg13g2_dfrbp_1 side by side at tt 27
 
 With D held high the cell draws 1.009 times its D-low energy, which the project's own row cpsff_1_energy_high_over_low holds to at most 1.05. ratio_idle is 0.872 and ratio_25 is 0.873, so the cell still misses both stretch rows of the specification (at most 0.8), while the schematic alone reads 0.575 and 0.618. The difference is the wiring that the generator draws: each chain net carries 1.0 to 1.5 fF, switched on every clock edge whatever the data. The CLK to Q delay is measured at the first edge of the 100% pattern, from CLK to Q through 50% of VDD at the pins of each flip-flop.
 
+### Timing against sg13g2_dfrbp_1
+
+The cell's Liberty is written by the project's characteriser on the extracted cell (doc/characterisation.md). The figures below are read from lib/tt_1p20V_27C and lib/ss_1p08V_125C as committed with the characteriser, and the kit's from its typ_1p20V_25C and slow_1p08V_125C Liberty files. Delays are at a 0.05 ns clock slew and a 0.01 pF load, constraints at a 0.0186 ns data slew and a 0.05 ns clock slew, and pulse widths at a 0.05 ns clock slew. Where the index has no such point, the value is interpolated linearly between its neighbours (bilinearly for tables of two axes).
+
+| figure | fp_cpsff_1 tt | sg13g2_dfrbp_1 tt | fp_cpsff_1 ss | sg13g2_dfrbp_1 ss |
+|---|---|---|---|---|
+| CLK to Q, Q rising (ns) | 0.251 | 0.229 | 0.389 | 0.348 |
+| CLK to Q, Q falling (ns) | 0.267 | 0.208 | 0.423 | 0.322 |
+| setup, D rising (ns) | -0.050 | 0.108 | -0.072 | 0.182 |
+| setup, D falling (ns) | 0.011 | 0.107 | 0.027 | 0.173 |
+| hold, D rising (ns) | 0.315 | -0.053 | 0.576 | -0.088 |
+| hold, D falling (ns) | 0.245 | -0.025 | 0.433 | -0.037 |
+| minimum pulse width, CLK high (ns) | 0.146 | 0.159 | 0.213 | 0.219 |
+| minimum pulse width, CLK low (ns) | 0.198 | 0.177 | 0.332 | 0.255 |
+| min_period (ns) | 0.387 | none | 0.568 | none |
+| CLK capacitance (fF) | 2.58 | 2.80 | 2.51 | 2.61 |
+| D capacitance (fF) | 3.57 | 1.55 | 3.53 | 1.46 |
+
+The pulsed cell trades hold for setup: data may arrive up to 50 ps after the clock edge, but must stay until the pulse has closed, about 0.25 to 0.32 ns at tt. Two of these cells connected Q to D with no logic between them therefore race, and the block's hold repair must place delay in front of every pulsed endpoint. The D pin drives both XN1 and the inverter to DB, so its capacitance is more than twice the kit cell's. signoff's arcs check passes every table of the cell at tt and ss within 5% or 2 ps of its own ngspice runs, and the cell works at each setup, hold and pulse width and is disturbed 30% short of it.
+
+### Race
+
+benches/race_cpsff_1.sp wires Q of a driving flip-flop straight to D of an fp_cpsff_1, both clocked with zero skew, and searches the largest extra delay of the receiver's clock at which the receiver still keeps the value its D had before the edge. That delay is the least CLK to Q of the driver less the hold of the receiver. self_ps takes fp_cpsff_1 as the driver and kit_ps sg13g2_dfrbp_1. The figures are from `signoff sim signoff/finch_pulse.toml race_cpsff_1 --corner CORNER` on the commit that adds the bench, on the extracted cells.
+
+| corner | self_ps, -40 C | self_ps, 125 C | kit_ps, -40 C | kit_ps, 125 C |
+|---|---|---|---|---|
+| tt | -33.6 | -154.7 | -76.6 | -195.7 |
+| ss | -19.9 | -211.3 | -102.0 | -269.9 |
+| sf | -6.3 | -164.5 | -74.6 | -219.1 |
+
+Every figure is negative, so both stretch rows of the specification are missed and stand on signoff/pending. A pulsed cell holds its input open for the whole pulse, and no CLK to Q of a flip-flop of this size covers that. In a block, the flow's hold repair must place a delay in front of every pulsed endpoint, which the block's timing report is to show.
+
 ## Planted faults
 
-Both faults are [[fault]] entries of signoff/finch_pulse.toml. The faults check applies each patch to a copy of the project, rebuilds the generator and the cell from scratch (`make fresh`), extracts it and runs the named row at tt, ss and sf. The figures are from the signoff run named above.
+All three faults are [[fault]] entries of signoff/finch_pulse.toml, and the faults check applies each patch to a copy of the project. For the first two it rebuilds the generator and the cell from scratch (`make fresh`), extracts the cell and runs the named row at tt, ss and sf, and their figures are from the signoff run named above. For the third it builds the Liberty writer from scratch and writes both libraries again from the characterisation logs (`make fresh-lib`), with the result from `signoff run signoff/finch_pulse.toml --only liberty,faults` on the commit that adds the characteriser.
 
 | fault | patch | row | result |
 |---|---|---|---|
 | stage_removed | tests/faults/stage_removed.patch: XC3 and XC4 removed from the schematic, XC5 driven from CLKD2, and the recipe given the drawn column order less those two columns | cpsff_1_capture_margin | fails at all 12 points, from -181.2% (sf, -40 C, 20 ps) to -57.9% (ss, 125 C, 0.3 ns); the pulse at ss 125 C is 197 ps at 20 ps and 307 ps at 0.3 ns, against captures of 372 ps and 486 ps |
 | wide_p1 | tests/faults/wide_p1.patch: XP1 0.60 um wide in two fingers of 0.30 um | cpsff_1_x_discharge | fails at all 6 points, from 19.1% to 36.7% of VDD (sf, -40 C) |
+| ss_table_relabelled | tests/faults/ss_table_relabelled.patch: the Liberty writer states -40 C as the nominal temperature and operating condition of the ss library, whose tables are those of 125 C | liberty, ss/conditions | fails: "finch_pulse_ss_1p08V_125C.lib states temperature -40, and the corner has 125" |
 
 The stage-removal patch gives its recipe a fixed column order, because none of the six orders that the search found for the shorter chain routed. The widened P1 is drawn in two fingers for the same reason: a single 0.60 um finger left no searched order that routed.
 
@@ -162,3 +195,5 @@ benches/pulse_cpsff_1.sp clocks the cell at 250 MHz with the edges at 1, 5 and 9
 benches/keeper_cpsff_1.sp has two instances of the cell. xhold has D and CLK tied high, and CLKDB and SB forced high by voltage sources on its inner nets. x_low_pct is its X at the DC operating point, and qh_pct its output. The project's own row cpsff_1_hold_forced holds qh_pct below 10% of VDD, because a force on a net that the layout does not label connects to nothing and leaves the latch free. restore_ns is measured on xdut, which stores a 0 at the edge at 1 ns and captures a 1 at 5 ns, from CLKDB falling through 50% of VDD to the last rise of X through 90%. No initial condition is set on an inner net, so the figure does not depend on the state the latch powers up in.
 
 tests/test_benches.py runs both benches on behavioural stand-ins (tests/cases/standin_pulse.spice and tests/cases/standin_keeper.spice) whose figures are known in advance. It recomputes the pulse width, the capture times and the margins from pulse_cpsff_1.dat at tt 27 C with a 20 ps slew and at ss 125 C with a 0.3 ns slew, and compares the operating-point X level with the end of a 30 ns transient under the same forced inputs at tt 27 C and sf -40 C. With SB forced low on xhold, X must read above 95% of VDD, and with the SB force moved to a net the cell does not have, QH must read above 90%.
+
+benches/race_cpsff_1.sp runs three pairs for each driver: the driver's Q rising with the receiver holding 0, rising with the receiver holding 1, and falling with the receiver holding 1. The first sets the figure at -40 C and the second at 125 C. A fall with the receiver holding 0 read 19 to 150 ps above the other fall in every run, so it is left out. Each receiver is first loaded with its starting value by an early edge of its own clock. The search takes nine bisection steps over skews from -600 to +400 ps (1.95 ps apart) with alterparam and reset, one skew for each driver, and a step passes only when all three receivers of that driver still hold their old value 2.5 ns after their edge. The figure is the largest passing skew, and a driver that never both passed and failed prints "failed". The bench runs with steps of at most 20 ps and trtol=1, which kept both figures within 4 ps of runs at 2 ps steps. It costs about 60 CPU-s a corner and temperature.
