@@ -170,7 +170,7 @@ library (finch_pulse_ss_1p08V_125C) {
       rise_capacitance : 0.0025127;
       fall_capacitance : 0.00251205;
       max_transition : 0.3;
-      min_period : 0.56798;
+      min_period : 0.569815;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -248,16 +248,16 @@ library (finch_pulse_ss_1p08V_125C) {
         timing_type : hold_rising;
         rise_constraint (fp_constraint) {
           values ( \
-            "0.564787, 0.592787, 0.660787", \
-            "0.465748, 0.503748, 0.569748", \
-            "0.32589, 0.336675, 0.352203" \
+            "0.566181, 0.598181, 0.662181", \
+            "0.474433, 0.505252, 0.568252", \
+            "0.316978, 0.331406, 0.359928" \
           );
         }
         fall_constraint (fp_constraint) {
           values ( \
-            "0.419942, 0.454715, 0.530715", \
-            "0.299599, 0.32535, 0.402745", \
-            "0.785127, 0.787945, 0.815558" \
+            "0.418632, 0.460136, 0.537549", \
+            "0.290059, 0.321563, 0.40242", \
+            "0.78538, 0.788677, 0.815424" \
           );
         }
       }

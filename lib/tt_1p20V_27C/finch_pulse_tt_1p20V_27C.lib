@@ -170,7 +170,7 @@ library (finch_pulse_tt_1p20V_27C) {
       rise_capacitance : 0.00257957;
       fall_capacitance : 0.00257929;
       max_transition : 0.3;
-      min_period : 0.387454;
+      min_period : 0.392542;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
@@ -248,16 +248,16 @@ library (finch_pulse_tt_1p20V_27C) {
         timing_type : hold_rising;
         rise_constraint (fp_constraint) {
           values ( \
-            "0.301563, 0.337562, 0.389563", \
-            "0.217562, 0.260651, 0.306651", \
-            "0.262857, 0.265428, 0.271042" \
+            "0.30625, 0.33825, 0.38625", \
+            "0.23425, 0.25625, 0.30525", \
+            "0.260031, 0.265306, 0.273128" \
           );
         }
         fall_constraint (fp_constraint) {
           values ( \
-            "0.234375, 0.262375, 0.314375", \
-            "0.218955, 0.246531, 0.293565", \
-            "0.710354, 0.699846, 0.693449" \
+            "0.25, 0.26512, 0.32112", \
+            "0.219231, 0.246626, 0.294054", \
+            "0.710658, 0.699842, 0.693423" \
           );
         }
       }

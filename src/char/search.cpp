@@ -97,7 +97,8 @@ SearchResult bracketed_secant(const std::function<double(double)>& f, double low
   result.passing = high;
   result.failing = low;
   if (step(f_low, f_high)) {
-    result.root = 0.5 * (low + high);
+    // a step left wider than the tolerance gives its passing end, which errs on the safe side
+    result.root = high - low <= limits.tolerance ? 0.5 * (low + high) : high;
   } else {
     result.root = std::clamp(high - f_high * (high - low) / (f_high - f_low), low, high);
   }

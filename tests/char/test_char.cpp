@@ -61,6 +61,17 @@ void search_plateau() {
   CHECK(std::fabs(found.root - edge) <= 2 * ps);
 }
 
+// six trials leave a step wider than the tolerance, so the passing end is written
+void search_step_unresolved() {
+  const double edge = 0.4137 * ns;
+  auto f = [&](double x) { return x < edge ? 0.5 : -0.5; };
+  auto found = bracketed_secant(f, 0.30 * ns, 0.32 * ns, SearchLimits());
+  CHECK(found.closed);
+  CHECK(found.passing - found.failing > 4 * ps);
+  CHECK(found.root == found.passing);
+  CHECK(found.root >= edge);
+}
+
 void search_widens() {
   auto f = [](double x) { return (0.5 * ns - x) / (0.1 * ns); };
   auto up = bracketed_secant(f, 0.40 * ns, 0.42 * ns, SearchLimits());
@@ -230,6 +241,7 @@ int main(int argc, char** argv) {
                      {"search_curve", search_curve},
                      {"search_step", search_step},
                      {"search_plateau", search_plateau},
+                     {"search_step_unresolved", search_step_unresolved},
                      {"search_widens", search_widens},
                      {"search_unclosed", search_unclosed},
                      {"search_trial_limit", search_trial_limit},
