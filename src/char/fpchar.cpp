@@ -81,7 +81,7 @@ int main(int argc, char** argv) {
   }
   base.pdk_root = pdk;
 
-  // a deck written and not run, to be read or run by hand
+  // a deck written and not run, which the tests run in ngspice themselves
   if (!deck_kind.empty()) {
     try {
       const auto& corner = fpchar::corner_named(corner_names.at(0));
