@@ -106,38 +106,38 @@ library (finch_pulse_ss_1p08V_125C) {
         timing_type : rising_edge;
         cell_rise (fp_delay) {
           values ( \
-            "0.329613, 0.374416, 0.505341, 0.84978, 1.62275", \
-            "0.343942, 0.388755, 0.519691, 0.864227, 1.63622", \
-            "0.365355, 0.410163, 0.541101, 0.885693, 1.65841", \
-            "0.404693, 0.449438, 0.580377, 0.925027, 1.69814", \
-            "0.44126, 0.48605, 0.617, 0.96163, 1.73456" \
+            "0.329613, 0.374416, 0.505341, 0.85024, 1.62275", \
+            "0.343942, 0.388755, 0.519691, 0.863897, 1.63622", \
+            "0.365355, 0.410163, 0.541101, 0.885773, 1.65841", \
+            "0.404693, 0.449438, 0.580377, 0.925707, 1.69814", \
+            "0.44126, 0.48605, 0.617, 0.96209, 1.73456" \
           );
         }
         rise_transition (fp_delay) {
           values ( \
-            "0.031855, 0.080542, 0.261633, 0.749646, 1.84751", \
-            "0.031653, 0.080628, 0.261595, 0.749671, 1.84748", \
-            "0.031604, 0.080632, 0.261589, 0.749693, 1.84751", \
-            "0.031517, 0.080496, 0.261651, 0.74967, 1.84753", \
-            "0.03142, 0.08064, 0.2616, 0.74966, 1.84763" \
+            "0.031855, 0.080542, 0.261633, 0.749619, 1.84751", \
+            "0.031653, 0.080628, 0.261595, 0.749661, 1.84748", \
+            "0.031604, 0.080632, 0.261589, 0.749783, 1.84751", \
+            "0.031517, 0.080496, 0.261651, 0.74975, 1.84753", \
+            "0.03142, 0.08064, 0.2616, 0.74974, 1.84763" \
           );
         }
         cell_fall (fp_delay) {
           values ( \
-            "0.34981, 0.40854, 0.53361, 0.8307, 1.4909", \
-            "0.364, 0.42276, 0.54782, 0.84497, 1.5045", \
-            "0.3846, 0.44337, 0.56843, 0.86583, 1.526", \
-            "0.42372, 0.48244, 0.60746, 0.90487, 1.5655", \
+            "0.34981, 0.40854, 0.53361, 0.8306, 1.4909", \
+            "0.364, 0.42276, 0.54782, 0.84427, 1.5045", \
+            "0.3846, 0.44337, 0.56843, 0.86563, 1.526", \
+            "0.42372, 0.48244, 0.60746, 0.90517, 1.5655", \
             "0.46214, 0.52086, 0.64587, 0.9432, 1.6035" \
           );
         }
         fall_transition (fp_delay) {
           values ( \
-            "0.05114, 0.09273, 0.22727, 0.61301, 1.4973", \
-            "0.05086, 0.09273, 0.22723, 0.61299, 1.4973", \
-            "0.05091, 0.09273, 0.22722, 0.61299, 1.4973", \
-            "0.05126, 0.09286, 0.22727, 0.613, 1.4972", \
-            "0.05088, 0.09274, 0.22723, 0.613, 1.4973" \
+            "0.05114, 0.09273, 0.22727, 0.61315, 1.4973", \
+            "0.05086, 0.09273, 0.22723, 0.61311, 1.4973", \
+            "0.05091, 0.09273, 0.22722, 0.61306, 1.4973", \
+            "0.05126, 0.09286, 0.22727, 0.6131, 1.4972", \
+            "0.05088, 0.09274, 0.22723, 0.6131, 1.4973" \
           );
         }
       }
@@ -145,20 +145,20 @@ library (finch_pulse_ss_1p08V_125C) {
         related_pin : "CLK";
         rise_power (fp_energy) {
           values ( \
-            "0.025591, 0.0257869, 0.0259507, 0.026016, 0.025844", \
-            "0.0255365, 0.0257444, 0.025908, 0.02597, 0.026011", \
-            "0.0254991, 0.0256981, 0.0258612, 0.025919, 0.025875", \
-            "0.0255075, 0.0257132, 0.0258751, 0.025941, 0.026046", \
-            "0.0256013, 0.0258096, 0.0259715, 0.026027, 0.025947" \
+            "0.025591, 0.0257869, 0.0259507, 0.02605, 0.025844", \
+            "0.0255365, 0.0257444, 0.025908, 0.026008, 0.026011", \
+            "0.0254991, 0.0256981, 0.0258612, 0.025935, 0.025875", \
+            "0.0255075, 0.0257132, 0.0258751, 0.02599, 0.026046", \
+            "0.0256013, 0.0258096, 0.0259715, 0.025969, 0.025947" \
           );
         }
         fall_power (fp_energy) {
           values ( \
-            "0.0195351, 0.019684, 0.0198888, 0.0199853, 0.0200544", \
-            "0.0194844, 0.019631, 0.0198344, 0.0199263, 0.0199449", \
-            "0.0194538, 0.0196049, 0.0198047, 0.0198975, 0.0199021", \
-            "0.0194627, 0.0196087, 0.019802, 0.0198985, 0.0199469", \
-            "0.0195297, 0.0196675, 0.0198538, 0.0199407, 0.0199886" \
+            "0.0195351, 0.019684, 0.0198888, 0.0200208, 0.0200544", \
+            "0.0194844, 0.019631, 0.0198344, 0.0199229, 0.0199449", \
+            "0.0194538, 0.0196049, 0.0198047, 0.0198523, 0.0199021", \
+            "0.0194627, 0.0196087, 0.019802, 0.0199198, 0.0199469", \
+            "0.0195297, 0.0196675, 0.0198538, 0.0199537, 0.0199886" \
           );
         }
       }
@@ -170,15 +170,15 @@ library (finch_pulse_ss_1p08V_125C) {
       rise_capacitance : 0.0025127;
       fall_capacitance : 0.00251205;
       max_transition : 0.3;
-      min_period : 0.569815;
+      min_period : 0.567815;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (fp_width) {
-          values ( "0.187468, 0.252961, 0.40546" );
+          values ( "0.188114, 0.253426, 0.405421" );
         }
         fall_constraint (fp_width) {
-          values ( "0.331303, 0.333746, 0.365142" );
+          values ( "0.331962, 0.333099, 0.364756" );
         }
       }
       internal_power () {
@@ -230,16 +230,16 @@ library (finch_pulse_ss_1p08V_125C) {
         timing_type : setup_rising;
         rise_constraint (fp_constraint) {
           values ( \
-            "-0.0569326, -0.0953239, -0.172782", \
-            "0.0529007, 0.0114045, -0.0702302", \
-            "0.488733, 0.409904, 0.244714" \
+            "-0.0570098, -0.0956508, -0.171512", \
+            "0.0520831, 0.0111723, -0.0704793", \
+            "0.509722, 0.40932, 0.246713" \
           );
         }
         fall_constraint (fp_constraint) {
           values ( \
-            "0.0411413, 0.00419368, -0.0760617", \
-            "0.16873, 0.130073, 0.0515556", \
-            "0.450008, 0.40997, 0.327056" \
+            "0.0407998, 0.00382189, -0.0735407", \
+            "0.167453, 0.129824, 0.051008", \
+            "0.449869, 0.40924, 0.326596" \
           );
         }
       }
@@ -248,16 +248,16 @@ library (finch_pulse_ss_1p08V_125C) {
         timing_type : hold_rising;
         rise_constraint (fp_constraint) {
           values ( \
-            "0.566181, 0.598181, 0.662181", \
-            "0.474433, 0.505252, 0.568252", \
-            "0.316978, 0.331406, 0.359928" \
+            "0.561961, 0.591961, 0.671961", \
+            "0.469096, 0.501096, 0.567096", \
+            "0.318354, 0.331694, 0.35675" \
           );
         }
         fall_constraint (fp_constraint) {
           values ( \
-            "0.418632, 0.460136, 0.537549", \
-            "0.290059, 0.321563, 0.40242", \
-            "0.78538, 0.788677, 0.815424" \
+            "0.419279, 0.459102, 0.539102", \
+            "0.298907, 0.32765, 0.404732", \
+            "0.808367, 0.787114, 0.812994" \
           );
         }
       }

@@ -106,38 +106,38 @@ library (finch_pulse_tt_1p20V_27C) {
         timing_type : rising_edge;
         cell_rise (fp_delay) {
           values ( \
-            "0.208282, 0.237177, 0.320521, 0.539714, 1.03148", \
-            "0.221699, 0.250529, 0.333883, 0.553045, 1.04488", \
-            "0.240936, 0.269623, 0.353028, 0.572418, 1.06522", \
-            "0.274815, 0.30353, 0.386921, 0.606287, 1.09912", \
-            "0.30445, 0.33326, 0.41666, 0.63603, 1.12852" \
+            "0.208282, 0.237177, 0.320521, 0.539988, 1.03148", \
+            "0.221699, 0.250529, 0.333883, 0.553449, 1.04488", \
+            "0.240936, 0.269623, 0.353028, 0.573332, 1.06522", \
+            "0.274815, 0.30353, 0.386921, 0.607487, 1.09912", \
+            "0.30445, 0.33326, 0.41666, 0.63691, 1.12852" \
           );
         }
         rise_transition (fp_delay) {
           values ( \
-            "0.021487, 0.052241, 0.168365, 0.482522, 1.19007", \
-            "0.021944, 0.05204, 0.168341, 0.482524, 1.19012", \
-            "0.021689, 0.051929, 0.168265, 0.482559, 1.19004", \
-            "0.021807, 0.051924, 0.168274, 0.482621, 1.19003", \
-            "0.020911, 0.05224, 0.16833, 0.48272, 1.19034" \
+            "0.021487, 0.052241, 0.168365, 0.482778, 1.19007", \
+            "0.021944, 0.05204, 0.168341, 0.482872, 1.19012", \
+            "0.021689, 0.051929, 0.168265, 0.4829, 1.19004", \
+            "0.021807, 0.051924, 0.168274, 0.482886, 1.19003", \
+            "0.020911, 0.05224, 0.16833, 0.48276, 1.19034" \
           );
         }
         cell_fall (fp_delay) {
           values ( \
-            "0.21735, 0.25409, 0.33067, 0.50892, 0.9043", \
-            "0.23029, 0.26704, 0.34361, 0.52195, 0.9172", \
-            "0.24881, 0.28542, 0.362, 0.54045, 0.9363", \
-            "0.28427, 0.32096, 0.39752, 0.57589, 0.9714", \
-            "0.3169, 0.35358, 0.43022, 0.60857, 1.0044" \
+            "0.21735, 0.25409, 0.33067, 0.50889, 0.9043", \
+            "0.23029, 0.26704, 0.34361, 0.52196, 0.9172", \
+            "0.24881, 0.28542, 0.362, 0.54089, 0.9363", \
+            "0.28427, 0.32096, 0.39752, 0.576, 0.9714", \
+            "0.3169, 0.35358, 0.43022, 0.60897, 1.0044" \
           );
         }
         fall_transition (fp_delay) {
           values ( \
-            "0.03216, 0.05807, 0.13917, 0.37078, 0.9044", \
-            "0.03233, 0.05788, 0.13902, 0.37078, 0.9044", \
-            "0.03256, 0.05817, 0.13916, 0.37079, 0.9046", \
-            "0.03247, 0.05799, 0.13911, 0.37076, 0.9046", \
-            "0.03259, 0.05813, 0.13924, 0.37068, 0.9048" \
+            "0.03216, 0.05807, 0.13917, 0.37095, 0.9044", \
+            "0.03233, 0.05788, 0.13902, 0.37085, 0.9044", \
+            "0.03256, 0.05817, 0.13916, 0.37082, 0.9046", \
+            "0.03247, 0.05799, 0.13911, 0.3708, 0.9046", \
+            "0.03259, 0.05813, 0.13924, 0.37081, 0.9048" \
           );
         }
       }
@@ -145,20 +145,20 @@ library (finch_pulse_tt_1p20V_27C) {
         related_pin : "CLK";
         rise_power (fp_energy) {
           values ( \
-            "0.0323706, 0.0326423, 0.0328596, 0.032947, 0.032445", \
-            "0.032301, 0.0325219, 0.0327372, 0.032831, 0.032612", \
-            "0.0322901, 0.0325729, 0.0327903, 0.032851, 0.032918", \
-            "0.0325631, 0.0327863, 0.0329961, 0.033104, 0.032571", \
-            "0.032948, 0.0331664, 0.0333806, 0.033457, 0.033804" \
+            "0.0323706, 0.0326423, 0.0328596, 0.033027, 0.032445", \
+            "0.032301, 0.0325219, 0.0327372, 0.032604, 0.032612", \
+            "0.0322901, 0.0325729, 0.0327903, 0.03283, 0.032918", \
+            "0.0325631, 0.0327863, 0.0329961, 0.032739, 0.032571", \
+            "0.032948, 0.0331664, 0.0333806, 0.033823, 0.033804" \
           );
         }
         fall_power (fp_energy) {
           values ( \
-            "0.0243794, 0.0245421, 0.0247982, 0.024915, 0.024917", \
-            "0.0243051, 0.0244571, 0.0247024, 0.024818, 0.0249398", \
-            "0.0243491, 0.0244865, 0.0247155, 0.0248334, 0.0249352", \
-            "0.0244764, 0.0246314, 0.024846, 0.0249595, 0.0248727", \
-            "0.0247539, 0.0248782, 0.0250879, 0.0252077, 0.0254078" \
+            "0.0243794, 0.0245421, 0.0247982, 0.0248674, 0.024917", \
+            "0.0243051, 0.0244571, 0.0247024, 0.0248949, 0.0249398", \
+            "0.0243491, 0.0244865, 0.0247155, 0.0248366, 0.0249352", \
+            "0.0244764, 0.0246314, 0.024846, 0.0248649, 0.0248727", \
+            "0.0247539, 0.0248782, 0.0250879, 0.0252616, 0.0254078" \
           );
         }
       }
@@ -175,10 +175,10 @@ library (finch_pulse_tt_1p20V_27C) {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (fp_width) {
-          values ( "0.125204, 0.179984, 0.301135" );
+          values ( "0.121505, 0.179968, 0.303788" );
         }
         fall_constraint (fp_width) {
-          values ( "0.195572, 0.201325, 0.240371" );
+          values ( "0.195455, 0.201298, 0.241501" );
         }
       }
       internal_power () {
@@ -230,16 +230,16 @@ library (finch_pulse_tt_1p20V_27C) {
         timing_type : setup_rising;
         rise_constraint (fp_constraint) {
           values ( \
-            "-0.0375362, -0.0708904, -0.129361", \
-            "0.0576548, 0.0208914, -0.04326", \
-            "0.54285, 0.450374, 0.306978" \
+            "-0.0366771, -0.0713577, -0.130515", \
+            "0.0577156, 0.020379, -0.0436618", \
+            "0.549359, 0.449865, 0.308702" \
           );
         }
         fall_constraint (fp_constraint) {
           values ( \
-            "0.0237209, -0.008726, -0.0713574", \
-            "0.134684, 0.101562, 0.0386533", \
-            "0.343994, 0.305526, 0.233979" \
+            "0.0236639, -0.00943337, -0.0695248", \
+            "0.135944, 0.100742, 0.0380063", \
+            "0.342153, 0.304382, 0.23349" \
           );
         }
       }
@@ -248,16 +248,16 @@ library (finch_pulse_tt_1p20V_27C) {
         timing_type : hold_rising;
         rise_constraint (fp_constraint) {
           values ( \
-            "0.30625, 0.33825, 0.38625", \
-            "0.23425, 0.25625, 0.30525", \
-            "0.260031, 0.265306, 0.273128" \
+            "0.30625, 0.33825, 0.40225", \
+            "0.23425, 0.26025, 0.30925", \
+            "0.261464, 0.265881, 0.272047" \
           );
         }
         fall_constraint (fp_constraint) {
           values ( \
-            "0.25, 0.26512, 0.32112", \
-            "0.219231, 0.246626, 0.294054", \
-            "0.710658, 0.699842, 0.693423" \
+            "0.243666, 0.265847, 0.329847", \
+            "0.219878, 0.246654, 0.29377", \
+            "0.725381, 0.698047, 0.691262" \
           );
         }
       }

@@ -225,8 +225,9 @@ Deck hold_deck(Deck deck, const CellPins& cell, Kind kind) {
   std::string& t = deck.text;
   t += params(deck.params);
   t += ".param cr={cslew/0.6} dr={dslew/0.6} mslew=50p\n";
-  t += ".param t1={0.2n+cr/2+dr/2}\n";
-  t += ".param back={t1+max(0.8n+cr/2, offset+dr/2+0.1n)}\n.param t2={back+0.15n+dr/2}\n";
+  t += "* each edge comes just late enough for the data ramp after it to start 0.15 ns after the last change\n";
+  t += ".param t1={0.2n+cr/2+max(0, dr/2-offset)}\n";
+  t += ".param back={t1+max(0.8n+cr/2, offset+dr/2+0.1n)}\n.param t2={back+0.15n+max(0, dr/2-offset)}\n";
   t += ".param late={t2+0.8n+cr/2}\n.param tstop={late+0.05n}\n\n";
   t += cell_lines(cell);
   t += initial_state(cell, rising ? 1 : 0);

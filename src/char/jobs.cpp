@@ -163,7 +163,7 @@ JobOutcome run_job(const Job& job, const JobContext& context) {
         // time for Q to settle at the largest load, widened at slow corners
         double gap = corner.slowness * (1.0e-9 + 15e-9 * load / 1e-12);
         // the slow output edges of large loads allow a longer step than the 10 ps of the searches
-        double step = std::clamp(100e-12 * load / 1e-12, 10e-12, 25e-12);
+        double step = std::clamp(200e-12 * load / 1e-12, 10e-12, 25e-12);
         Measures m = run({{"cslew", slew}, {"load", load}, {"gap", gap}, {"step", step}});
         for (const char* name : {"tq_rise", "tq_fall", "q20_rise", "q80_rise", "q20_fall", "q80_fall"}) {
           need(m, name, where);

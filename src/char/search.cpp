@@ -28,8 +28,19 @@ SearchResult bracketed_secant(const std::function<double(double)>& f, double low
     result.reason = "empty start bracket";
     return result;
   }
-  double f_low = trial(low);
-  double f_high = trial(high);
+  // the middle first, then the end on the side that the middle points to
+  double middle = 0.5 * (low + high);
+  double f_middle = trial(middle);
+  double f_low, f_high;
+  if (f_middle > 0) {
+    low = middle;
+    f_low = f_middle;
+    f_high = trial(high);
+  } else {
+    high = middle;
+    f_high = f_middle;
+    f_low = trial(low);
+  }
 
   // widen until the failing side lies below the passing side
   while (!(f_low > 0 && f_high <= 0)) {
@@ -47,7 +58,7 @@ SearchResult bracketed_secant(const std::function<double(double)>& f, double low
       f_high = f_low;
       low = std::max(limits.least, low - 2 * width);
       f_low = trial(low);
-    } else if (f_low > 0 && f_high > 0) {
+    } else {
       if (high >= limits.greatest) {
         result.reason = "fails at the greatest value searched";
         return result;
@@ -56,9 +67,6 @@ SearchResult bracketed_secant(const std::function<double(double)>& f, double low
       f_low = f_high;
       high = std::min(limits.greatest, high + 2 * width);
       f_high = trial(high);
-    } else {
-      result.reason = "passes below a failing value";
-      return result;
     }
   }
 

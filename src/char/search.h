@@ -30,8 +30,9 @@ struct SearchLimits {
   double greatest = 1e9;
 };
 
-// f(x) <= 0 passes and passing grows with x; the bracket [low, high] is widened
-// outwards while trials last, then narrowed by secant steps with the Illinois weight
+// f(x) <= 0 passes and passing grows with x; the start bracket [low, high] is halved on the
+// side its middle points to, widened outwards while trials last, then narrowed by secant steps
+// with the Illinois weight
 SearchResult bracketed_secant(const std::function<double(double)>& f, double low, double high,
                               const SearchLimits& limits);
 

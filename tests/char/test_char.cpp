@@ -122,11 +122,15 @@ void search_trial_limit() {
 }
 
 void search_refuses_backwards() {
-  // passing below and failing above is not a constraint that grows with x
+  // passing below and failing above is not a constraint that grows with x: widening up from a
+  // failing middle never finds a pass, and widening down from a passing one never finds a fail
   auto f = [](double x) { return x < 0.3 * ns ? -0.5 : 0.5; };
-  auto found = bracketed_secant(f, 0.2 * ns, 0.4 * ns, SearchLimits());
-  CHECK(!found.closed);
-  CHECK(found.reason.find("passes below") != std::string::npos);
+  auto up = bracketed_secant(f, 0.2 * ns, 0.4 * ns, SearchLimits());
+  CHECK(!up.closed);
+  CHECK(up.reason.find("not closed in 6 trials") != std::string::npos);
+  auto down = bracketed_secant(f, 0.1 * ns, 0.3 * ns, SearchLimits());
+  CHECK(!down.closed);
+  CHECK(down.reason.find("not closed in 6 trials") != std::string::npos);
 }
 
 fpchar::Measures switched_hold(double delay, double far) {

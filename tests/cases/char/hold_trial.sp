@@ -1,9 +1,9 @@
 * fp_cpsff_1 hold trial: D rises 'hold' after each of two clock edges, both 50% points
 
 .param cr={cslew/0.6} dr={dslew/0.6} fast=50p
-.param edge1={0.2n+cr/2+dr/2}
+.param edge1={0.2n+cr/2+max(0, dr/2-hold)}
 .param back={edge1+max(0.8n+cr/2, hold+dr/2+0.1n)}
-.param edge2={back+0.15n+dr/2}
+.param edge2={back+0.15n+max(0, dr/2-hold)}
 .param tstop={edge2+0.85n+cr/2}
 
 vdd VDD 0 {vdd}

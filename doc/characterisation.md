@@ -42,17 +42,15 @@ A minimum pulse width shorter than the clock ramp is applied as a triangle whose
 
 ## Runs
 
-A job is one table, or the delay and energy grid of one corner. Each job has its own deck and one ngspice process, which runs every trial of the job with `alterparam` and `reset`, one thread a process. Two jobs run at a time (`-j`, JOBS in the Makefile). Search trials run with a largest time step of 10 ps. The error of that step is held under 1 ps by one comparison at a 1 ps step in tests/test_char.py. Delay points take 100 ps of step for each pF of load, from 10 ps up to at most 25 ps, because the output edges at large loads are slow. At ss, 25 ps against 10 ps moved the delays at 0.3 pF by 0.4 ps, their slew by 0.1 ps and the output energy by 0.03%.
+A job is one table, or the delay and energy grid of one corner. Each job has its own deck and one ngspice process, which runs every trial of the job with `alterparam` and `reset`, one thread a process. Two jobs run at a time (`-j`, JOBS in the Makefile). Search trials run with a largest time step of 10 ps. The error of that step is held under 1 ps by one comparison at a 1 ps step in tests/test_char.py. Delay points take 200 ps of step for each pF of load, from 10 ps up to at most 25 ps, because the output edges at large loads are slow. At ss, 25 ps against 10 ps moved the delays at 0.3 pF by 0.4 ps, their slew by 0.1 ps and the output energy by 0.03%, and at 0.12 pF with a 0.3 ns clock the delay by 0.6 ps and the slew by 0.1 ps.
 
 Each trial starts from the stored state that it needs, set by `.ic` on the cell's state node S and its inverse SB, with the clock at rest. The operating point then settles the pulse chain, node X and the floating nodes of the stack, so no clock edge is spent on setting the state. fpchar prints the runs, searches and CPU time of each job, and at the end the number of ngspice processes and runs, the CPU time of all ngspice processes and the elapsed time.
 
 ## Searches
 
-Setup, hold, pulse widths and the least period are found by a bracketed secant search of at most six trials (src/char/search.cpp). Each trial gives a figure that is at most zero where the trial passes, and passing must grow with the searched value. The search widens its start bracket outwards, one trial at a time, until the lower end fails and the upper end passes. It then narrows the bracket with secant steps that carry the Illinois weight. It takes a bisection instead wherever two steps together did not halve the bracket, or where an end of the bracket lies 0.4 or more from zero. A failed capture reads +1 and a trial judged on the kept value about +-0.5, while a growing delay stays nearer zero, so such an end marks a step rather than a slope. It stops when the bracket is 4 ps wide or less, when six trials are spent, or, on a slope, when a trial's figure is within 0.005 of zero. On a slope the value written is the secant root of the last bracket. On a step it is the middle of a bracket of 4 ps or less, and the passing end of a wider one, so that a search cut short by its trial count errs on the safe side.
+Setup, hold, pulse widths and the least period are found by a bracketed secant search of at most six trials (src/char/search.cpp). Each trial gives a figure that is at most zero where the trial passes, and passing must grow with the searched value. The first trial is at the middle of the start bracket and the second at the end to which it points, so a good start closes the bracket in two trials. The search then widens the bracket outwards, one trial at a time, until the lower end fails and the upper end passes. It then narrows the bracket with secant steps that carry the Illinois weight. It takes a bisection instead wherever two steps together did not halve the bracket, or where an end of the bracket lies 0.4 or more from zero. A failed capture reads +1 and a trial judged on the kept value about +-0.5, while a growing delay stays nearer zero, so such an end marks a step rather than a slope. It stops when the bracket is 4 ps wide or less, when six trials are spent, or, on a slope, when a trial's figure is within 0.005 of zero. On a slope the value written is the secant root of the last bracket. On a step it is the middle of a bracket of 4 ps or less, and the passing end of a wider one, so that a search cut short by its trial count errs on the safe side.
 
-Of the 88 searches of fp_cpsff_1 at tt and ss in the committed run, 54 ended before their sixth trial, on a bracket of 4 ps or less or on a figure near zero, and 6 more on their sixth trial with a bracket of 4 ps or less. 12 ended on the trial count with a bracket of 4 to 10 ps and 16 with a wider one, up to 207 ps. Most of the wide ones lie at the sharpest clock slew, which is the first row of each table and starts from no row before it, at the slowest data slew, or at the first pulse width and period points. Most of them are slopes, where the secant root stays close: at tt, setup with D rising at a 0.0186 ns clock and 1.263 ns data slew is written as 542.9 ps after a bracket of 146 ps, and the CLK to Q delay of that trial crosses its 10% limit near 533 ps. A bracket that is not closed within six trials, or a figure that passes at the least value searched, is a failed search. fpchar then names it in the log and on stderr, exits with status 1, and the Liberty writer refuses the log.
-
-A search starts from the point before it. Within a table, the first point of a row starts from the row before, moved by the shift that the row's first point showed. At ss, each point starts from the tt value, scaled by the ratio of the two corners' reference delays and moved by the miss of the point searched before it. The start bracket is 32 ps wide around such a guess.
+Of the 88 searches of fp_cpsff_1 at tt and ss in the committed run, 61 ended before their sixth trial, on a bracket of 4 ps or less or on a figure near zero, and 5 more on their sixth trial with a bracket of 4 ps or less. 5 ended on the trial count with a bracket of 4 to 10 ps and 17 with a wider one, up to 256 ps. Most of the wide ones lie at the sharpest clock slew, which is the first row of each table and starts from no row before it, at the slowest data slew, or at the first pulse width and period points. Most of them are slopes, where the secant root stays close: at tt, setup with D rising at a 0.0186 ns clock and 1.263 ns data slew is written as 549.4 ps after a bracket of 205 ps, and the CLK to Q delay of that trial crosses its 10% limit near 533 ps.
 
 ## Setup and hold
 
@@ -101,9 +99,9 @@ tests/test_char.py runs after the Liberty is written (`make cell-tests`, with te
 | figure | second simulation | result |
 |---|---|---|
 | ramp of a written deck | the 20% to 80% time of CLK and D, measured in ngspice | equal to the slew asked for, within 0.5% |
-| 10 ps step of a search trial | the same setup trial at a 1 ps step | 287.02 ps against 286.58 ps of CLK to Q |
-| setup, D rising, 0.3 ns data and 0.1 ns clock slew | an own deck swept at 2 ps steps around the value | 20.89 ps against a change at 19.89 ps |
-| hold, D rising, same point | the same | 256.25 ps against a change at 257.25 ps |
+| 10 ps step of a search trial | the same setup trial at a 1 ps step | 287.41 ps against 286.98 ps of CLK to Q |
+| setup, D rising, 0.3 ns data and 0.1 ns clock slew | an own deck swept at 2 ps steps around the value | 20.38 ps against a change at 21.38 ps |
+| hold, D rising, same point | the same | 260.25 ps against a change at 259.25 ps |
 | CLK capacitance | the CLK pin share of benches/energy_cpsff_1.sp | 3.71 fJ a cycle (2.58 fF times VDD squared) against 4.08 fJ, within the 20% allowed |
 | min_period at tt | an own deck with alternating data at 0.1 ns clock slew | passes 3% above 392.5 ps and fails 3% below |
 
@@ -111,18 +109,18 @@ The energy bench reads about 10% more than the pin capacitance, because its sg13
 
 ## Cost
 
-The run that wrote the committed lib/ files characterised fp_cpsff_1 at tt and ss with 545 ngspice trials in 22 processes, 244.0 CPU-s of ngspice and 123 s on two cores (`make liberty` with JOBS=2 under `taskset -c 0,1`). The plan's budget for this cell is 270 CPU-s, a ninth of 2,400 CPU-s. Runs of the same trials on this machine have differed by several per cent in CPU time, and CI prints the figures of its own run in the characterisation stage.
+The run that wrote the committed lib/ files characterised fp_cpsff_1 at tt and ss with 535 ngspice trials in 22 processes, 219.3 CPU-s of ngspice and 111 s on two cores (`make liberty` with JOBS=2 under `taskset -c 2,3`, while another job ran on two other cores). The plan's budget for this cell is 270 CPU-s, a ninth of 2,400 CPU-s. Runs of one set of trials on this machine have differed by up to 14% in CPU time (237.5 to 270.5 CPU-s for the 545 trials of an earlier version), and CI prints the figures of its own run in the characterisation stage.
 
 | job, both corners | runs | CPU-s |
 |---|---|---|
-| delay and output energy, 25 points | 50 | 36.1 |
-| hold, rise and fall | 207 | 96.0 |
-| setup, rise and fall | 156 | 44.4 |
-| minimum pulse width, high and low | 68 | 32.9 |
-| least period | 28 | 15.7 |
-| clock energy, data energy, leakage | 36 | 18.8 |
+| delay and output energy, 25 points | 50 | 30.2 |
+| hold, rise and fall | 198 | 82.4 |
+| setup, rise and fall | 161 | 48.8 |
+| minimum pulse width, high and low | 63 | 26.3 |
+| least period | 27 | 12.9 |
+| clock energy, data energy, leakage | 36 | 18.6 |
 
-The two hold criteria share one trial, so the pulsed hold rule costs a longer trial and no second search. The hold searches of both corners took 96 CPU-s. The design review estimated about 970 CPU-s for the rule over six pulsed cells at tt and ss, with separate trials for D equal to Q (Design review table, change A). Most hold searches spend all six trials, because Q either keeps its value or flips, so the search cannot interpolate and bisects.
+The two hold criteria share one trial, so the pulsed hold rule costs a longer trial and no second search. The hold searches of both corners took 82 CPU-s. The design review estimated about 970 CPU-s for the rule over six pulsed cells at tt and ss, with separate trials for D equal to Q (Design review table, change A). Most hold searches spend all six trials, because Q either keeps its value or flips, so the search cannot interpolate and bisects.
 
 ## Block clock slew
 

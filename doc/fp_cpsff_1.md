@@ -152,15 +152,15 @@ The cell's Liberty is written by the project's characteriser on the extracted ce
 | CLK to Q, Q falling (ns) | 0.267 | 0.208 | 0.423 | 0.322 |
 | setup, D rising (ns) | -0.050 | 0.108 | -0.072 | 0.182 |
 | setup, D falling (ns) | 0.011 | 0.107 | 0.027 | 0.173 |
-| hold, D rising (ns) | 0.319 | -0.053 | 0.579 | -0.088 |
-| hold, D falling (ns) | 0.256 | -0.025 | 0.435 | -0.037 |
-| minimum pulse width, CLK high (ns) | 0.146 | 0.159 | 0.213 | 0.219 |
+| hold, D rising (ns) | 0.319 | -0.053 | 0.574 | -0.088 |
+| hold, D falling (ns) | 0.252 | -0.025 | 0.435 | -0.037 |
+| minimum pulse width, CLK high (ns) | 0.144 | 0.159 | 0.213 | 0.219 |
 | minimum pulse width, CLK low (ns) | 0.198 | 0.177 | 0.332 | 0.255 |
-| min_period (ns) | 0.393 | none | 0.570 | none |
+| min_period (ns) | 0.393 | none | 0.568 | none |
 | CLK capacitance (fF) | 2.58 | 2.80 | 2.51 | 2.61 |
 | D capacitance (fF) | 3.57 | 1.55 | 3.53 | 1.46 |
 
-The pulsed cell trades hold for setup: data may arrive up to 50 ps after the clock edge, but must stay until the pulse has closed, about 0.26 to 0.32 ns at tt. Two of these cells connected Q to D with no logic between them therefore race, and the block's hold repair must place delay in front of every pulsed endpoint. The D pin drives both XN1 and the inverter to DB, so its capacitance is more than twice the kit cell's. signoff's arcs check passes every table of the cell at tt and ss within 5% or 2 ps of its own ngspice runs, and the cell works at each setup, hold and pulse width and is disturbed 30% short of it.
+The pulsed cell trades hold for setup: data may arrive up to 50 ps after the clock edge, but must stay until the pulse has closed, about 0.25 to 0.32 ns at tt. Two of these cells connected Q to D with no logic between them therefore race, and the block's hold repair must place delay in front of every pulsed endpoint. The D pin drives both XN1 and the inverter to DB, so its capacitance is more than twice the kit cell's. signoff's arcs check passes every table of the cell at tt and ss within 5% or 2 ps of its own ngspice runs, and the cell works at each setup, hold and pulse width and is disturbed 30% short of it.
 
 ### Race
 
