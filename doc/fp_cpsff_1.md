@@ -149,9 +149,9 @@ The cell's Liberty is written by the project's characteriser on the extracted ce
 | figure | fp_cpsff_1 tt | sg13g2_dfrbp_1 tt | fp_cpsff_1 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|
 | CLK to Q, Q rising (ns) | 0.251 | 0.229 | 0.389 | 0.348 |
-| CLK to Q, Q falling (ns) | 0.267 | 0.208 | 0.423 | 0.322 |
+| CLK to Q, Q falling (ns) | 0.267 | 0.208 | 0.423 | 0.321 |
 | setup, D rising (ns) | -0.050 | 0.108 | -0.072 | 0.182 |
-| setup, D falling (ns) | 0.011 | 0.107 | 0.027 | 0.173 |
+| setup, D falling (ns) | 0.011 | 0.107 | 0.027 | 0.172 |
 | hold, D rising (ns) | 0.319 | -0.053 | 0.574 | -0.088 |
 | hold, D falling (ns) | 0.252 | -0.025 | 0.435 | -0.037 |
 | minimum pulse width, CLK high (ns) | 0.144 | 0.159 | 0.213 | 0.219 |
