@@ -38,9 +38,6 @@ struct Deck {
 struct CellPins {
   std::string name = "fp_cpsff_1";
   std::string netlist;
-  // internal nodes of the pulse, as the extracted netlist names them
-  std::string pulse_node = "clkdb";
-  std::string level_node = "x";
   // the stored state, at the level of Q and at its inverse, set by .ic at the start of a run
   std::string state_node = "s";
   std::string state_inverse = "sb";

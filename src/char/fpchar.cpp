@@ -129,8 +129,8 @@ int main(int argc, char** argv) {
       std::fputs(fpchar::spiceinit(base.pdk_root).c_str(), init);
       std::fclose(init);
     }
-    fpchar::Results results;
-    context.results = &results;
+    auto results = std::make_unique<fpchar::Results>();
+    context.results = results.get();
     context.start = have_previous ? previous_corner.get() : nullptr;
 
     std::vector<fpchar::Job> jobs;
@@ -166,21 +166,7 @@ int main(int argc, char** argv) {
     for (auto& thread : threads) thread.join();
 
     // the slow corner starts each row from the corner before it
-    previous_corner = std::make_unique<fpchar::Results>();
-    for (const auto& job : jobs) {
-      for (double clock : job.clock_slews) {
-        for (double data : {0.0, -1.0}) {
-          double value;
-          std::string key = fpchar::result_key(job.kind, clock, data);
-          if (results.get(key, value)) previous_corner->put(key, value);
-        }
-        for (double data : context.grid.constraint_data_slews) {
-          double value;
-          std::string key = fpchar::result_key(job.kind, clock, data);
-          if (results.get(key, value)) previous_corner->put(key, value);
-        }
-      }
-    }
+    previous_corner = std::move(results);
     have_previous = true;
   }
 
