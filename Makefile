@@ -64,11 +64,15 @@ build/extracted/%.spice: build/gds/%.gds
 
 char: $(CHARACTERISED)
 
-$(CHARACTERISED): $(EXTRACTED) $(FPCHAR)
+$(CHARACTERISED): $(EXTRACTED) $(FPCHAR) char/library.toml
 	rm -f $@
 	for cell in $(DRAWN); do
-	  $(FPCHAR) $$cell --netlist build/extracted/$$cell.spice --corners tt,ss -j $(JOBS) --out build/char
+	  $(FPCHAR) $$cell --netlist build/extracted/$$cell.spice --description char/library.toml --corners tt,ss \
+	    -j $(JOBS) --out build/char
 	done
+	# fplib refuses these logs; the count shows it in the stage report
+	warned=$$({ grep -hiE 'warning *:.*(source|pwl|step)|timestep too small|tmax is now set' build/char/*/*/*.log || true; } | wc -l)
+	echo "ngspice warnings about a source or a time step in the logs: $$warned"
 	touch $@
 
 liberty: $(LIBS)
@@ -129,7 +133,7 @@ $(PY):
 unit: tests-built
 	ctest --test-dir $(CMAKE_DIR) --output-on-failure -j $(JOBS)
 
-pytest: $(PY) generator
+pytest: $(PY) generator tools
 	rm -f build/ngspice_pytest.txt
 	FP_BUILD_DIR=$(CMAKE_DIR) FP_NGSPICE_TALLY=$(CURDIR)/build/ngspice_pytest.txt $(PY) -m pytest -q tests \
 	  --ignore=tests/test_char.py --ignore=tests/test_race.py

@@ -2,6 +2,7 @@ import logging
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -448,3 +449,15 @@ def test_min_period_lies_between_a_passing_and_a_failing_clock(tmp_path):
 
     assert passes("above", 1.03 * period), f"fails 3% above min_period {period * 1e12:.1f} ps"
     assert not passes("below", 0.97 * period), f"passes 3% below min_period {period * 1e12:.1f} ps"
+
+
+# the clock axis ends at the CLK max_transition that the cell's description gives
+
+def test_clock_index_ends_at_the_max_transition_of_the_description():
+    with open(ROOT / "char" / "library.toml", "rb") as handle:
+        entry = tomllib.load(handle)["cell"]["fp_cpsff_1"]
+    library, cell = library_and_cell(liberty_text())
+    clock_index = index(liberty_group(library, r"lu_table_template\s*\(\s*fp_delay\s*\)"), "index_1")
+    transition = float(attribute(liberty_group(cell, r"pin\s*\(\s*CLK\s*\)"), "max_transition"))
+    assert clock_index == pytest.approx(entry["clock_slews"])
+    assert transition == pytest.approx(clock_index[-1]) == pytest.approx(0.3)

@@ -255,9 +255,9 @@ library (finch_pulse_ss_1p08V_125C) {
         }
         fall_constraint (fp_constraint) {
           values ( \
-            "0.419279, 0.459102, 0.539102", \
-            "0.298907, 0.32765, 0.404732", \
-            "0.808367, 0.787114, 0.812994" \
+            "0.419279, 0.459102, 0.535092", \
+            "0.298907, 0.32765, 0.403252", \
+            "0.808367, 0.787114, 0.812668" \
           );
         }
       }

@@ -248,14 +248,14 @@ library (finch_pulse_tt_1p20V_27C) {
         timing_type : hold_rising;
         rise_constraint (fp_constraint) {
           values ( \
-            "0.30625, 0.33825, 0.40225", \
-            "0.23425, 0.26025, 0.30925", \
-            "0.261464, 0.265881, 0.272047" \
+            "0.30625, 0.33825, 0.38425", \
+            "0.23425, 0.26025, 0.30525", \
+            "0.261464, 0.265881, 0.270805" \
           );
         }
         fall_constraint (fp_constraint) {
           values ( \
-            "0.243666, 0.265847, 0.329847", \
+            "0.243666, 0.265847, 0.313847", \
             "0.219878, 0.246654, 0.29377", \
             "0.725381, 0.698047, 0.691262" \
           );

@@ -1,7 +1,6 @@
 #pragma once
 
 #include <string>
-#include <vector>
 
 namespace fpchar {
 
@@ -14,9 +13,6 @@ struct Corner {
   // delay table spacing grows with the corner's drive
   double slowness = 1;
 };
-
-const std::vector<Corner>& corners();
-const Corner& corner_named(const std::string& name);
 
 std::string model_lines(const Corner& corner, const std::string& pdk_root);
 

@@ -1,5 +1,6 @@
 #include "deck.h"
 
+#include <algorithm>
 #include <sstream>
 #include <stdexcept>
 
@@ -31,7 +32,7 @@ std::string number(double value) {
   return out.str();
 }
 
-std::string header(Kind kind, const Corner& corner, const CellPins& cell, const std::string& pdk_root) {
+std::string header(Kind kind, const Corner& corner, const Cell& cell, const std::string& pdk_root) {
   std::string text = "* " + cell.name + " " + kind_name(kind) + " corner=" + corner.folder +
                      " process=" + corner.process + " vdd=" + number(corner.vdd) +
                      " temp=" + number(corner.temp) + " delay_pct=50 slew_pct=20-80\n";
@@ -49,10 +50,19 @@ std::string params(const std::map<std::string, double>& values) {
   return text;
 }
 
-std::string cell_lines(const CellPins& cell) {
+std::string cell_lines(const Cell& cell) {
+  std::string instance = "xdut";
+  for (const auto& port : cell.ports) {
+    if (port == cell.data) instance += " D";
+    else if (port == cell.clock) instance += " CLK";
+    else if (port == cell.output) instance += " Q";
+    else if (port == "VDD" || port == "VSS") instance += " " + port;
+    else if (std::find(cell.tie_high.begin(), cell.tie_high.end(), port) != cell.tie_high.end()) instance += " VDD";
+    else instance += " VSS";
+  }
   return "vdd VDD 0 {vdd}\n"
-         "vss VSS 0 0\n"
-         "xdut D CLK Q VDD VSS " + cell.name + "\n"
+         "vss VSS 0 0\n" +
+         instance + " " + cell.name + "\n"
          "cload Q 0 {load}\n\n";
 }
 
@@ -74,7 +84,7 @@ std::string clock_source(const std::vector<std::string>& rises, const std::vecto
 }
 
 // the flip-flop starts holding q (0 or 1) with the clock at rest
-std::string initial_state(const CellPins& cell, int q) {
+std::string initial_state(const Cell& cell, int q) {
   return ".ic v(xdut." + cell.state_node + ")=" + (q ? "{vdd}" : "0") + " v(xdut." + cell.state_inverse + ")=" +
          (q ? "0" : "{vdd}") + "\n";
 }
@@ -89,18 +99,22 @@ std::string energy_measure(const std::string& name, const std::string& from, con
          ".meas tran e_" + name + " param='-vdd*q_" + name + "'\n";
 }
 
-Deck delay_deck(Deck deck, const CellPins& cell) {
+Deck delay_deck(Deck deck, const Cell& cell) {
   deck.params = {{"cslew", 0.1e-9}, {"load", 0.01e-12}, {"gap", 2e-9}, {"step", 10e-12}};
   std::string& t = deck.text;
   t += params(deck.params);
-  t += ".param cr={cslew/0.6} mslew=50p\n.param t1={0.2n+cr}\n.param t2={t1+2*gap}\n";
+  t += ".param cr={cslew/0.6} mslew=50p\n";
+  t += "* a clock phase stretches where its ramps would not fit in gap\n";
+  t += ".param extra={max(0, cr+0.5n-gap)}\n";
+  t += ".param t1={0.2n+cr}\n.param t2={t1+2*gap+2*extra}\n";
   t += ".param tstop={t2+gap+0.1n}\n\n";
   t += cell_lines(cell);
   t += initial_state(cell, 0);
   t += "* the first edge stores a 1 and the second a 0\n";
-  t += "vclk CLK 0 pwl(0 0" + ramp_points("t1", "cslew", "0", "{vdd}") + ramp_points("t1+gap", "cslew", "{vdd}", "0") +
-       ramp_points("t2", "cslew", "0", "{vdd}") + ramp_points("t2+gap", "cslew", "{vdd}", "0") + ")\n";
-  t += "vd D 0 pwl(0 {vdd}" + ramp_points("t1+gap+0.1n", "mslew", "{vdd}", "0") + ")\n\n";
+  t += "vclk CLK 0 pwl(0 0" + ramp_points("t1", "cslew", "0", "{vdd}") +
+       ramp_points("t1+gap+extra", "cslew", "{vdd}", "0") + ramp_points("t2", "cslew", "0", "{vdd}") +
+       ramp_points("t2+gap+extra", "cslew", "{vdd}", "0") + ")\n";
+  t += "vd D 0 pwl(0 {vdd}" + ramp_points("t1+gap+extra+0.1n", "mslew", "{vdd}", "0") + ")\n\n";
   t += ".tran 1p {tstop} 0 {step}\n\n";
   t += supply_measures();
   t += ".meas tran tclk_rise when v(CLK)={vdd/2} rise=1\n";
@@ -114,44 +128,48 @@ Deck delay_deck(Deck deck, const CellPins& cell) {
   t += ".meas tran q_high find v(Q) at={t2-cr/2-20p}\n";
   t += ".meas tran q_low find v(Q) at={tstop-1p}\n\n";
   t += "* supply energy from each storing edge until the clock falls\n";
-  t += energy_measure("store_high", "t1-cr/2-20p", "t1+gap-cr/2-20p");
-  t += energy_measure("store_low", "t2-cr/2-20p", "t2+gap-cr/2-20p");
+  t += energy_measure("store_high", "t1-cr/2-20p", "t1+gap+extra-cr/2-20p");
+  t += energy_measure("store_low", "t2-cr/2-20p", "t2+gap+extra-cr/2-20p");
   t += "\n.end\n";
   return deck;
 }
 
-Deck clock_power_deck(Deck deck, const CellPins& cell) {
+Deck clock_power_deck(Deck deck, const Cell& cell) {
   deck.params = {{"cslew", 0.1e-9}, {"load", 0.01e-12}};
   std::string& t = deck.text;
   t += params(deck.params);
-  t += ".param cr={cslew/0.6} mslew=50p\n.param t1={0.2n+cr}\n.param t3={t1+4n+2*cr}\n";
-  t += ".param tstop={t3+2.0n+cr}\n\n";
+  t += ".param cr={cslew/0.6} mslew=50p\n";
+  t += "* the high phases stretch where a 1.2 ns phase would not hold the ramps\n";
+  t += ".param extra={max(0, cr-0.7n)}\n";
+  t += ".param t1={0.2n+cr}\n.param t3={t1+4n+2*cr+2*extra}\n";
+  t += ".param tstop={t3+2.0n+cr+extra}\n\n";
   t += cell_lines(cell);
   t += initial_state(cell, 0);
   t += "* idle edges with D low and Q low, then, after a 1 is stored, with both high\n";
-  t += "vclk CLK 0 pwl(0 0" + ramp_points("t1", "cslew", "0", "{vdd}") + ramp_points("t1+1.2n", "cslew", "{vdd}", "0") +
-       ramp_points("t1+2.4n+cr", "mslew", "0", "{vdd}") + ramp_points("t1+3.2n+cr", "mslew", "{vdd}", "0") +
-       ramp_points("t3", "cslew", "0", "{vdd}") + ramp_points("t3+1.2n", "cslew", "{vdd}", "0") + ")\n";
-  t += "vd D 0 pwl(0 0" + ramp_points("t1+1.8n+cr", "mslew", "0", "{vdd}") + ")\n\n";
+  t += "vclk CLK 0 pwl(0 0" + ramp_points("t1", "cslew", "0", "{vdd}") +
+       ramp_points("t1+1.2n+extra", "cslew", "{vdd}", "0") + ramp_points("t1+2.4n+cr+2*extra", "mslew", "0", "{vdd}") +
+       ramp_points("t1+3.2n+cr+2*extra", "mslew", "{vdd}", "0") + ramp_points("t3", "cslew", "0", "{vdd}") +
+       ramp_points("t3+1.2n+extra", "cslew", "{vdd}", "0") + ")\n";
+  t += "vd D 0 pwl(0 0" + ramp_points("t1+1.8n+cr+extra", "mslew", "0", "{vdd}") + ")\n\n";
   t += ".tran 1p {tstop} 0 10p\n\n";
   t += supply_measures();
-  t += energy_measure("rise_low", "t1-cr/2-20p", "t1+1.2n-cr/2-20p");
-  t += energy_measure("fall_low", "t1+1.2n-cr/2-20p", "t1+1.8n+cr-50p");
-  t += energy_measure("rise_high", "t3-cr/2-20p", "t3+1.2n-cr/2-20p");
-  t += energy_measure("fall_high", "t3+1.2n-cr/2-20p", "tstop-1p");
-  t += ".meas tran q_low find v(Q) at={t1+1.8n}\n";
+  t += energy_measure("rise_low", "t1-cr/2-20p", "t1+1.2n+extra-cr/2-20p");
+  t += energy_measure("fall_low", "t1+1.2n+extra-cr/2-20p", "t1+1.8n+cr+extra-50p");
+  t += energy_measure("rise_high", "t3-cr/2-20p", "t3+1.2n+extra-cr/2-20p");
+  t += energy_measure("fall_high", "t3+1.2n+extra-cr/2-20p", "tstop-1p");
+  t += ".meas tran q_low find v(Q) at={t1+1.8n+extra}\n";
   t += ".meas tran q_high find v(Q) at={tstop-1p}\n";
   t += "\n* clock pin charge\n";
   t += "* over the whole phase, since the pin keeps drawing charge after its ramp\n";
-  t += ".meas tran qclk_rise integ i(vclk) from={t1-cr/2-20p} to={t1+1.2n-cr/2-20p}\n";
-  t += ".meas tran qclk_fall integ i(vclk) from={t1+1.2n-cr/2-20p} to={t1+1.8n+cr-50p}\n";
+  t += ".meas tran qclk_rise integ i(vclk) from={t1-cr/2-20p} to={t1+1.2n+extra-cr/2-20p}\n";
+  t += ".meas tran qclk_fall integ i(vclk) from={t1+1.2n+extra-cr/2-20p} to={t1+1.8n+cr+extra-50p}\n";
   t += ".meas tran cclk_rise param='-qclk_rise/vdd'\n";
   t += ".meas tran cclk_fall param='qclk_fall/vdd'\n";
   t += "\n.end\n";
   return deck;
 }
 
-Deck data_power_deck(Deck deck, const CellPins& cell) {
+Deck data_power_deck(Deck deck, const Cell& cell) {
   deck.params = {{"dslew", 0.1e-9}, {"load", 0.01e-12}};
   std::string& t = deck.text;
   t += params(deck.params);
@@ -176,7 +194,7 @@ Deck data_power_deck(Deck deck, const CellPins& cell) {
 }
 
 // a long transient from a forced state, whose steps grow once the cell is quiet
-Deck leakage_deck(Deck deck, const CellPins& cell) {
+Deck leakage_deck(Deck deck, const Cell& cell) {
   deck.params = {{"clock", 0}, {"data", 0}, {"stored", 0}, {"load", 0.01e-12}};
   std::string& t = deck.text;
   t += params(deck.params);
@@ -194,7 +212,7 @@ Deck leakage_deck(Deck deck, const CellPins& cell) {
   return deck;
 }
 
-Deck setup_deck(Deck deck, const CellPins& cell, Kind kind) {
+Deck setup_deck(Deck deck, const Cell& cell, Kind kind) {
   const bool rising = kind == Kind::setup_rise;
   const std::string before = rising ? "0" : "{vdd}", after = rising ? "{vdd}" : "0";
   deck.params = {{"cslew", 0.1e-9}, {"dslew", 0.1e-9}, {"offset", 0.0}, {"load", 0.01e-12}};
@@ -218,7 +236,7 @@ Deck setup_deck(Deck deck, const CellPins& cell, Kind kind) {
 }
 
 // hold: D leaves the stored value after the edge, first where the edge changed Q, then where D equalled Q
-Deck hold_deck(Deck deck, const CellPins& cell, Kind kind) {
+Deck hold_deck(Deck deck, const Cell& cell, Kind kind) {
   const bool rising = kind == Kind::hold_rise;
   const std::string low = rising ? "0" : "{vdd}", high = rising ? "{vdd}" : "0";
   deck.params = {{"cslew", 0.1e-9}, {"dslew", 0.1e-9}, {"offset", 0.0}, {"load", 0.01e-12}};
@@ -227,7 +245,9 @@ Deck hold_deck(Deck deck, const CellPins& cell, Kind kind) {
   t += ".param cr={cslew/0.6} dr={dslew/0.6} mslew=50p\n";
   t += "* each edge comes just late enough for the data ramp after it to start 0.15 ns after the last change\n";
   t += ".param t1={0.2n+cr/2+max(0, dr/2-offset)}\n";
-  t += ".param back={t1+max(0.8n+cr/2, offset+dr/2+0.1n)}\n.param t2={back+0.15n+max(0, dr/2-offset)}\n";
+  t += ".param back={t1+max(0.8n+cr/2, offset+dr/2+0.1n)}\n";
+  t += "* and never before the low phase has room for both clock ramps\n";
+  t += ".param t2={max(back+0.15n+max(0, dr/2-offset), t1+0.85n+cr)}\n";
   t += ".param late={t2+0.8n+cr/2}\n.param tstop={late+0.05n}\n\n";
   t += cell_lines(cell);
   t += initial_state(cell, rising ? 1 : 0);
@@ -259,24 +279,26 @@ std::string pulse_points(const std::string& at, bool high) {
   return text;
 }
 
-Deck width_deck(Deck deck, const CellPins& cell, bool high) {
+Deck width_deck(Deck deck, const Cell& cell, bool high) {
   deck.params = {{"cslew", 0.1e-9}, {"width", 1.0e-9}, {"load", 0.01e-12}};
   std::string& t = deck.text;
   t += params(deck.params);
   t += ".param cr={cslew/0.6}\n.param hw={min(1, 0.5+width/(2*cr))}\n";
+  t += "* the pulses part further where a wide pulse at a slow edge needs it\n";
+  t += ".param extra={max(0, width-1.0n)}\n";
   t += ".param mslew=50p\n";
   t += cell_lines(cell);
   t += initial_state(cell, 0);
   if (high) {
-    t += ".param t1={0.2n+cr}\n.param t2={t1+1.4n+cr}\n.param tstop={t2+0.8n+cr/2}\n\n";
+    t += ".param t1={0.2n+cr}\n.param t2={t1+1.4n+cr+extra}\n.param tstop={t2+0.8n+cr/2}\n\n";
     t += "* a 1 and then a 0 stored by pulses of the given width\n";
     t += "vclk CLK 0 pwl(0 0" + pulse_points("t1", true) + pulse_points("t2", true) + ")\n";
-    t += "vd D 0 pwl(0 {vdd}" + ramp_points("t1+1.1n+cr", "mslew", "{vdd}", "0") + ")\n\n";
+    t += "vd D 0 pwl(0 {vdd}" + ramp_points("t1+1.1n+cr+extra", "mslew", "{vdd}", "0") + ")\n\n";
   } else {
-    t += ".param t1={1.2n+cr}\n.param t2={t1+2n+cr}\n.param tstop={t2+0.8n+cr/2}\n\n";
+    t += ".param t1={1.2n+cr+extra}\n.param t2={t1+2n+cr+extra}\n.param tstop={t2+0.8n+cr/2}\n\n";
     t += "* a 1 and then a 0 stored by the edges that end low phases of the given width\n";
     t += "vclk CLK 0 pwl(0 {vdd}" + pulse_points("t1-width", false) + pulse_points("t2-width", false) + ")\n";
-    t += "vd D 0 pwl(0 {vdd}" + ramp_points("t1+0.9n", "mslew", "{vdd}", "0") + ")\n\n";
+    t += "vd D 0 pwl(0 {vdd}" + ramp_points("t1+max(0.9n, cr/2+0.2n)", "mslew", "{vdd}", "0") + ")\n\n";
   }
   t += ".tran 1p {tstop} 0 10p\n\n";
   t += supply_measures();
@@ -290,7 +312,7 @@ Deck width_deck(Deck deck, const CellPins& cell, bool high) {
   return deck;
 }
 
-Deck period_deck(Deck deck, const CellPins& cell) {
+Deck period_deck(Deck deck, const Cell& cell) {
   deck.params = {{"cslew", 0.1e-9}, {"period", 6e-9}, {"load", 0.01e-12}};
   std::string& t = deck.text;
   t += params(deck.params);
@@ -347,7 +369,7 @@ std::string ramp_points(const std::string& at, const std::string& slew, const st
   return " {" + at + "-" + half + "} " + from + " {" + at + "+" + half + "} " + to;
 }
 
-Deck write_deck(Kind kind, const Corner& corner, const CellPins& cell, const std::string& pdk_root) {
+Deck write_deck(Kind kind, const Corner& corner, const Cell& cell, const std::string& pdk_root) {
   Deck deck;
   deck.text = header(kind, corner, cell, pdk_root);
   deck.title = deck.text.substr(2, deck.text.find('\n') - 2);

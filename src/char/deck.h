@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "corner.h"
+#include "description.h"
 
 namespace fpchar {
 
@@ -35,15 +36,7 @@ struct Deck {
   std::map<std::string, double> params;
 };
 
-struct CellPins {
-  std::string name = "fp_cpsff_1";
-  std::string netlist;
-  // the stored state, at the level of Q and at its inverse, set by .ic at the start of a run
-  std::string state_node = "s";
-  std::string state_inverse = "sb";
-};
-
-Deck write_deck(Kind kind, const Corner& corner, const CellPins& cell, const std::string& pdk_root);
+Deck write_deck(Kind kind, const Corner& corner, const Cell& cell, const std::string& pdk_root);
 
 // ramp source between two rails whose 50% crossing is at time 'at'; expressions are ngspice parameters
 std::string ramp_points(const std::string& at, const std::string& slew, const std::string& from,

@@ -18,8 +18,9 @@ namespace {
 
 int usage() {
   std::fprintf(stderr,
-               "usage: fpchar CELL --netlist FILE [--corners tt,ss] [--out build/char] [-j WORKERS]\n"
-               "              [--trials N] [--only JOB] [--ngspice PROGRAM] [--deck KIND]\n");
+               "usage: fpchar CELL --netlist FILE [--description char/library.toml] [--corners tt,ss]\n"
+               "              [--out build/char] [-j WORKERS] [--trials N] [--only JOB] [--ngspice PROGRAM]\n"
+               "              [--deck KIND]\n");
   return 2;
 }
 
@@ -42,7 +43,8 @@ double child_cpu_seconds() {
 int main(int argc, char** argv) {
   if (argc < 2) return usage();
   fpchar::JobContext base;
-  base.cell.name = argv[1];
+  const std::string cell_name = argv[1];
+  std::string netlist, description_path = "char/library.toml";
   std::vector<std::string> corner_names{"tt", "ss"};
   std::string out = "build/char";
   std::string only, deck_kind;
@@ -54,7 +56,8 @@ int main(int argc, char** argv) {
       return argv[++k];
     };
     try {
-      if (word == "--netlist") base.cell.netlist = value();
+      if (word == "--netlist") netlist = value();
+      else if (word == "--description") description_path = value();
       else if (word == "--corners") corner_names = split(value());
       else if (word == "--out") out = value();
       else if (word == "-j") workers = std::stoi(value());
@@ -68,12 +71,24 @@ int main(int argc, char** argv) {
       return 2;
     }
   }
-  if (base.cell.netlist.empty() || workers < 1) return usage();
-  if (!std::filesystem::exists(base.cell.netlist)) {
-    std::fprintf(stderr, "fpchar: no netlist %s\n", base.cell.netlist.c_str());
+  if (netlist.empty() || workers < 1) return usage();
+  if (!std::filesystem::exists(netlist)) {
+    std::fprintf(stderr, "fpchar: no netlist %s\n", netlist.c_str());
     return 1;
   }
-  base.cell.netlist = std::filesystem::absolute(base.cell.netlist).string();
+  fpchar::Description description;
+  try {
+    description = fpchar::read_description(description_path);
+    base.cell = description.cell(cell_name);
+    // falling storing edges need decks of their own
+    if (base.cell.edges != std::vector<std::string>{"rise"}) {
+      throw std::runtime_error(cell_name + " stores on a falling edge, which fpchar does not characterise yet");
+    }
+  } catch (const std::exception& error) {
+    std::fprintf(stderr, "fpchar: %s\n", error.what());
+    return 2;
+  }
+  base.cell.netlist = std::filesystem::absolute(netlist).string();
   const char* pdk = std::getenv("PDK_ROOT");
   if (!pdk) {
     std::fprintf(stderr, "fpchar: PDK_ROOT is not set\n");
@@ -84,7 +99,7 @@ int main(int argc, char** argv) {
   // a deck written and not run, which the tests run in ngspice themselves
   if (!deck_kind.empty()) {
     try {
-      const auto& corner = fpchar::corner_named(corner_names.at(0));
+      const auto& corner = description.corner(corner_names.at(0));
       fpchar::Deck deck = fpchar::write_deck(fpchar::kind_named(deck_kind), corner, base.cell, base.pdk_root);
       std::filesystem::create_directories(out);
       std::string path = out + "/" + deck_kind + ".sp";
@@ -111,7 +126,7 @@ int main(int argc, char** argv) {
   for (const auto& name : corner_names) {
     fpchar::JobContext context = base;
     try {
-      context.corner = &fpchar::corner_named(name);
+      context.corner = &description.corner(name);
     } catch (const std::exception& error) {
       std::fprintf(stderr, "fpchar: %s\n", error.what());
       return 2;
@@ -134,7 +149,7 @@ int main(int argc, char** argv) {
     context.start = have_previous ? previous_corner.get() : nullptr;
 
     std::vector<fpchar::Job> jobs;
-    for (const auto& job : fpchar::corner_jobs(context.grid)) {
+    for (const auto& job : fpchar::corner_jobs(context.cell)) {
       if (only.empty() || job.name == only) jobs.push_back(job);
     }
     size_t next = 0;

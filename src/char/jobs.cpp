@@ -7,6 +7,7 @@
 #include <stdexcept>
 
 #include "ngspice.h"
+#include "sources.h"
 
 namespace fpchar {
 
@@ -28,29 +29,10 @@ double need(const Measures& measures, const std::string& name, const std::string
   return found->second;
 }
 
-struct Starts {
-  double low;
-  double high;
-  double least;
-  double greatest;
-};
-
-// the first bracket of a row when no neighbour or typical value is known
-Starts default_start(Kind kind, double clock_ramp) {
-  switch (kind) {
-    case Kind::setup_rise:
-    case Kind::setup_fall: return {-0.05e-9, 0.05e-9, -1.0e-9, 0.9e-9};
-    case Kind::width_high:
-    case Kind::width_low: return {0.2e-9, 0.35e-9, 0.01e-9, 1.0e-9};
-    case Kind::period: return {0.3e-9, 0.5e-9, std::max(0.2e-9, 2.05 * clock_ramp), 2.5e-9};
-    default: return {0.25e-9, 0.4e-9, 0.0, 1.2e-9};
-  }
-}
-
 constexpr double kNeighbour = 16e-12;
 
 // a bracket around a guess, moved inside the searched range
-void place(Starts& starts, double guess, double half_width) {
+void place(SearchRange& starts, double guess, double half_width) {
   starts.low = guess - half_width;
   starts.high = guess + half_width;
   if (starts.low < starts.least) {
@@ -64,6 +46,38 @@ void place(Starts& starts, double guess, double half_width) {
 }
 
 }  // namespace
+
+std::map<std::string, double> delay_params(const Corner& corner, double clock_slew, double load) {
+  // time for Q to settle at the largest load, widened at slow corners
+  double gap = corner.slowness * (1.0e-9 + 15e-9 * load / 1e-12);
+  // the slow output edges of large loads allow a longer step than the 10 ps of the searches
+  double step = std::clamp(200e-12 * load / 1e-12, 10e-12, 25e-12);
+  return {{"cslew", clock_slew}, {"load", load}, {"gap", gap}, {"step", step}};
+}
+
+SearchRange search_range(Kind kind, double clock_slew, bool pulsed) {
+  const double ramp = ramp_time(clock_slew);
+  switch (kind) {
+    case Kind::setup_rise:
+    case Kind::setup_fall: return {-0.05e-9, 0.05e-9, -1.0e-9, 0.9e-9, -0.9e-9};
+    case Kind::width_high:
+    case Kind::width_low: {
+      // a wide pulse reaches the rail with room to spare, whatever the edge
+      double wide = std::max(1.0e-9, ramp + 0.5e-9);
+      return {0.2e-9, 0.35e-9, 0.01e-9, wide, wide};
+    }
+    case Kind::period: {
+      double slow = std::max(2.5e-9, 4 * ramp);
+      return {0.3e-9, 0.5e-9, std::max(0.2e-9, 2.05 * ramp), slow, slow};
+    }
+    case Kind::hold_rise:
+    case Kind::hold_fall:
+      // the hold of a pulsed cell is close to its pulse width, that of a master-slave cell near zero or below
+      if (pulsed) return {0.25e-9, 0.4e-9, -1.0e-9, 1.2e-9, 1.2e-9};
+      return {-0.05e-9, 0.05e-9, -1.0e-9, 1.2e-9, 1.2e-9};
+    default: throw std::logic_error("no search for " + kind_name(kind));
+  }
+}
 
 void Results::put(const std::string& key, double value) {
   std::lock_guard<std::mutex> guard(lock_);
@@ -82,7 +96,8 @@ std::string result_key(Kind kind, double clock_slew, double data_slew) {
   return kind_name(kind) + "/" + text(clock_slew) + "/" + text(data_slew);
 }
 
-std::vector<Job> corner_jobs(const Grid& grid) {
+std::vector<Job> corner_jobs(const Cell& cell) {
+  const Grid& grid = cell.grid;
   std::vector<Job> jobs;
   jobs.push_back({Kind::delay, grid.clock_slews, "delay"});
   for (Kind kind : {Kind::hold_rise, Kind::hold_fall, Kind::setup_rise, Kind::setup_fall}) {
@@ -138,7 +153,7 @@ double period_figure(const Measures& measures, const std::vector<double>& refere
 
 JobOutcome run_job(const Job& job, const JobContext& context) {
   const Corner& corner = *context.corner;
-  const Grid& grid = context.grid;
+  const Grid& grid = context.cell.grid;
   Deck deck = write_deck(job.kind, corner, context.cell, context.pdk_root);
   const std::string deck_path = context.folder + "/" + job.name + ".sp";
   const std::string log_path = context.folder + "/" + job.name + ".log";
@@ -152,7 +167,9 @@ JobOutcome run_job(const Job& job, const JobContext& context) {
   JobOutcome outcome;
   const double vdd = corner.vdd;
   const std::string where = corner.name + " " + job.name;
+  // a trial whose sources would not increase in time is never run
   auto run = [&](std::map<std::string, double> params) {
+    require_increasing(pwl_sources(deck.text, params), where);
     ++outcome.trials;
     return session.run(params);
   };
@@ -160,11 +177,7 @@ JobOutcome run_job(const Job& job, const JobContext& context) {
   if (job.kind == Kind::delay) {
     for (double slew : job.clock_slews) {
       for (double load : grid.loads) {
-        // time for Q to settle at the largest load, widened at slow corners
-        double gap = corner.slowness * (1.0e-9 + 15e-9 * load / 1e-12);
-        // the slow output edges of large loads allow a longer step than the 10 ps of the searches
-        double step = std::clamp(200e-12 * load / 1e-12, 10e-12, 25e-12);
-        Measures m = run({{"cslew", slew}, {"load", load}, {"gap", gap}, {"step", step}});
+        Measures m = run(delay_params(corner, slew, load));
         for (const char* name : {"tq_rise", "tq_fall", "q20_rise", "q80_rise", "q20_fall", "q80_fall"}) {
           need(m, name, where);
         }
@@ -220,7 +233,8 @@ JobOutcome run_job(const Job& job, const JobContext& context) {
     double previous = 0, previous_slew = 0, residual = 0;
     bool have_previous = false, have_residual = false;
     for (double slew : job.clock_slews) {
-      double far = period ? 2.5e-9 : 1.0e-9;
+      SearchRange starts = search_range(job.kind, slew, context.cell.pulsed);
+      double far = starts.far;
       Measures base = run({{"cslew", slew}, {variable, far}, {"load", grid.constraint_load}});
       std::vector<double> references;
       if (period) {
@@ -238,7 +252,6 @@ JobOutcome run_job(const Job& job, const JobContext& context) {
         Measures m = run({{"cslew", slew}, {variable, x}, {"load", grid.constraint_load}});
         return period ? period_figure(m, references, vdd) : width_figure(m, references[0], references[1], vdd);
       };
-      Starts starts = default_start(job.kind, ramp_time(slew));
       const std::string key = result_key(job.kind, slew, 0);
       double before = 0;
       bool have_before = context.start && context.start->get(key, before);
@@ -277,7 +290,7 @@ JobOutcome run_job(const Job& job, const JobContext& context) {
   bool have_residual = false;
   for (double slew : job.clock_slews) {
     // the delay with D settled long before the edge, or moved long after it
-    double far = is_setup(job.kind) ? -0.9e-9 : 1.2e-9;
+    double far = search_range(job.kind, slew, context.cell.pulsed).far;
     Measures base = run({{"cslew", slew}, {"dslew", grid.constraint_data_slews[0]}, {"offset", far},
                          {"load", grid.constraint_load}});
     double reference = need(base, "tq", where) - need(base, "tclk", where);
@@ -295,7 +308,7 @@ JobOutcome run_job(const Job& job, const JobContext& context) {
         Measures m = run({{"cslew", slew}, {"dslew", data_slew}, {"offset", sign * x}, {"load", grid.constraint_load}});
         return constraint_figure(job.kind, m, reference, vdd);
       };
-      Starts starts = default_start(job.kind, ramp_time(slew));
+      SearchRange starts = search_range(job.kind, slew, context.cell.pulsed);
       const std::string key = result_key(job.kind, slew, data_slew);
       double guess = 0, before_corner = 0;
       bool have_guess = false;

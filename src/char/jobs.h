@@ -10,18 +10,6 @@
 
 namespace fpchar {
 
-struct Grid {
-  std::vector<double> clock_slews{0.0186e-9, 0.05e-9, 0.1e-9, 0.2e-9, 0.3e-9};
-  std::vector<double> loads{0.001e-12, 0.01e-12, 0.04e-12, 0.12e-12, 0.3e-12};
-  std::vector<double> constraint_clock_slews{0.0186e-9, 0.1e-9, 0.3e-9};
-  std::vector<double> constraint_data_slews{0.0186e-9, 0.3e-9, 1.263e-9};
-  std::vector<double> power_data_slews{0.0186e-9, 0.1e-9, 0.3e-9, 0.6e-9, 1.263e-9};
-  std::vector<double> width_clock_slews{0.0186e-9, 0.1e-9, 0.3e-9};
-  // a 0.3 ns ramp alone sets a period of 1 ns, so the search stops at 0.1 ns
-  std::vector<double> period_clock_slews{0.0186e-9, 0.1e-9};
-  double constraint_load = 0.01e-12;
-};
-
 struct Job {
   Kind kind;
   // the clock slews of one row, or of the whole table
@@ -29,7 +17,7 @@ struct Job {
   std::string name;
 };
 
-std::vector<Job> corner_jobs(const Grid& grid);
+std::vector<Job> corner_jobs(const Cell& cell);
 
 // search results of one corner, by kind, clock slew and data slew
 class Results {
@@ -46,8 +34,7 @@ std::string result_key(Kind kind, double clock_slew, double data_slew);
 
 struct JobContext {
   const Corner* corner = nullptr;
-  CellPins cell;
-  Grid grid;
+  Cell cell;
   std::string pdk_root;
   std::string folder;
   std::string program = "ngspice";
@@ -64,6 +51,20 @@ struct JobOutcome {
 };
 
 JobOutcome run_job(const Job& job, const JobContext& context);
+
+// where a search starts and the values it may reach; 'far' is the reference trial's value, at
+// which the cell must pass
+struct SearchRange {
+  double low;
+  double high;
+  double least;
+  double greatest;
+  double far;
+};
+
+SearchRange search_range(Kind kind, double clock_slew, bool pulsed);
+
+std::map<std::string, double> delay_params(const Corner& corner, double clock_slew, double load);
 
 // trial figures, f <= 0 where the trial passes
 double constraint_figure(Kind kind, const std::map<std::string, double>& measures, double reference, double vdd);

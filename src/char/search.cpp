@@ -44,25 +44,26 @@ SearchResult bracketed_secant(const std::function<double(double)>& f, double low
 
   // widen until the failing side lies below the passing side
   while (!(f_low > 0 && f_high <= 0)) {
+    bool passes = f_low <= 0 && f_high <= 0;
+    if (passes && low <= limits.least) {
+      result.reason = "passes at the least value searched";
+      return result;
+    }
+    if (!passes && high >= limits.greatest) {
+      result.reason = "fails at the greatest value searched";
+      return result;
+    }
     if (spent()) {
       result.reason = "bracket not closed in " + std::to_string(limits.trials) + " trials";
       return result;
     }
     double width = high - low;
-    if (f_low <= 0 && f_high <= 0) {
-      if (low <= limits.least) {
-        result.reason = "passes at the least value searched";
-        return result;
-      }
+    if (passes) {
       high = low;
       f_high = f_low;
       low = std::max(limits.least, low - 2 * width);
       f_low = trial(low);
     } else {
-      if (high >= limits.greatest) {
-        result.reason = "fails at the greatest value searched";
-        return result;
-      }
       low = high;
       f_low = f_high;
       high = std::min(limits.greatest, high + 2 * width);

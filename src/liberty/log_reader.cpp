@@ -56,6 +56,9 @@ Log parse_log(const std::string& path, const std::string& text) {
   static const std::regex alter(R"(^(?:ngspice \d+ -> )?alterparam (\w+)=(\S+)\s*$)");
   static const std::regex measure(R"(^([A-Za-z_]\w*)\s+=\s+(\S+)(\s+(at|from|to)=.*)?\s*$)");
   static const std::regex prompt(R"(^ngspice \d+ -> )");
+  // a source or time step that ngspice had to change ran another stimulus than the deck's
+  static const std::regex warned(R"((warning\s*:.*(source|pwl|step))|timestep too small|tmax is now set)",
+                                 std::regex::icase);
 
   Log log;
   log.path = path;
@@ -70,6 +73,7 @@ Log parse_log(const std::string& path, const std::string& text) {
     ++line;
     const std::string where = at(path, line);
     std::smatch match;
+    if (std::regex_search(row, warned)) throw LogError(where + ": ngspice warned '" + row + "'");
     if (std::regex_match(row, match, title)) {
       // each reset prints the title again
       if (titled) {

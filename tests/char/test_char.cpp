@@ -4,9 +4,11 @@
 #include "check.h"
 #include "corner.h"
 #include "deck.h"
+#include "description.h"
 #include "jobs.h"
 #include "ngspice.h"
 #include "search.h"
+#include "sources.h"
 
 namespace {
 
@@ -216,26 +218,286 @@ void measures_read() {
   CHECK(!values.count("tx"));
 }
 
+const fpchar::Description& library() {
+  static const fpchar::Description description = fpchar::read_description(PROJECT_ROOT "/char/library.toml");
+  return description;
+}
+
+fpchar::Cell cpsff() {
+  fpchar::Cell cell = library().cell("fp_cpsff_1");
+  cell.netlist = "cell.spice";
+  return cell;
+}
+
 void corners_known() {
-  CHECK(fpchar::corner_named("tt").folder == "tt_1p20V_27C");
-  CHECK(fpchar::corner_named("ss_1p08V_125C").temp == 125);
-  CHECK(check::throws<std::runtime_error>([] { fpchar::corner_named("nokit"); }));
-  std::string lines = fpchar::model_lines(fpchar::corner_named("ss"), "/kit");
+  CHECK(library().corner("tt").folder == "tt_1p20V_27C");
+  CHECK(library().corner("ss_1p08V_125C").temp == 125);
+  CHECK(library().corner("ss").vdd == 1.08 && library().corner("ff_m40").temp == -40);
+  CHECK(check::throws<fpchar::DescriptionError>([] { library().corner("nokit"); }));
+  std::string lines = fpchar::model_lines(library().corner("ss"), "/kit");
   CHECK(lines.find("cornerMOSlv.lib mos_ss") != std::string::npos);
 }
 
 void ramp_rule() {
   CHECK(std::fabs(fpchar::ramp_time(0.3 * ns) - 0.5 * ns) < 1e-18);
   CHECK(fpchar::ramp_points("t1", "cslew", "0", "{vdd}") == " {t1-(cslew)/1.2} 0 {t1+(cslew)/1.2} {vdd}");
-  fpchar::CellPins cell;
-  cell.netlist = "cell.spice";
   for (Kind kind : {Kind::delay, Kind::setup_rise, Kind::hold_fall, Kind::width_low, Kind::period}) {
-    auto deck = fpchar::write_deck(kind, fpchar::corner_named("tt"), cell, "/kit");
+    auto deck = fpchar::write_deck(kind, library().corner("tt"), cpsff(), "/kit");
     CHECK(deck.text.find("vclk CLK 0 pwl(") != std::string::npos);
     const char* step = kind == Kind::delay ? ".tran 1p {tstop} 0 {step}" : ".tran 1p {tstop} 0 10p";
     CHECK(deck.text.find(step) != std::string::npos);
     CHECK(deck.params.count("cslew") == 1);
   }
+}
+
+void description_reads() {
+  const fpchar::Cell cell = cpsff();
+  CHECK(cell.pulsed);
+  CHECK(std::fabs(cell.clock_axis_end() - 0.3 * ns) < 1e-18);
+  CHECK(cell.ports == std::vector<std::string>({"D", "CLK", "Q", "VDD", "VSS"}));
+  CHECK(cell.stores_on("rise") && !cell.stores_on("fall"));
+  CHECK(cell.state_node == "s" && cell.state_inverse == "sb");
+  CHECK(cell.grid.loads.size() == 5 && std::fabs(cell.grid.loads.back() - 0.3e-12) < 1e-24);
+  CHECK(cell.grid.constraint_data_slews.size() == 3 &&
+        std::fabs(cell.grid.constraint_data_slews.back() - 1.263 * ns) < 1e-18);
+  CHECK(std::fabs(cell.grid.constraint_load - 0.01e-12) < 1e-24);
+  CHECK(check::throws<fpchar::DescriptionError>([] { library().cell("fp_nosuch_1"); }));
+  auto deck = fpchar::write_deck(Kind::delay, library().corner("tt"), cell, "/kit");
+  CHECK(deck.text.find("\nxdut D CLK Q VDD VSS fp_cpsff_1\n") != std::string::npos);
+}
+
+const std::string kMinimal =
+    "[corner.tt]\nfolder = \"tt_1p20V_27C\"\nprocess = \"tt\"\nvdd = 1.2\ntemp = 27\nslowness = 1.0\n"
+    "[index]\nloads = [0.001, 0.3]\nconstraint_data_slews = [0.0186, 1.263]\npower_data_slews = [0.0186]\n"
+    "constraint_load = 0.01\n"
+    "[cell.fp_test_1]\nports = [\"D\", \"RESET_B\", \"CLK\", \"Q\", \"VDD\", \"VSS\"]\ndata = \"D\"\nclock = \"CLK\"\n"
+    "output = \"Q\"\ntie_high = [\"RESET_B\"]\nedges = [\"rise\"]\nstate = [\"s\", \"sb\"]\npulsed = true\n"
+    "clock_slews = [0.0186, 0.3]\nconstraint_clock_slews = [0.0186, 0.3]\nwidth_clock_slews = [0.3]\n"
+    "period_clock_slews = [0.0186]\n";
+
+std::string changed(std::string text, const std::string& from, const std::string& to) {
+  auto at = text.find(from);
+  if (at == std::string::npos) throw std::logic_error("no '" + from + "' in the description");
+  return text.replace(at, from.size(), to);
+}
+
+std::string changed(const std::string& from, const std::string& to) { return changed(kMinimal, from, to); }
+
+bool refused(const std::string& text, const std::string& where, const std::string& what) {
+  try {
+    fpchar::parse_description("cells.toml", text);
+  } catch (const fpchar::DescriptionError& error) {
+    std::string message = error.what();
+    bool ok = message.find(where) != std::string::npos && message.find(what) != std::string::npos;
+    if (!ok) std::fprintf(stderr, "  message: %s\n", message.c_str());
+    return ok;
+  }
+  return false;
+}
+
+void description_refuses() {
+  auto minimal = fpchar::parse_description("cells.toml", kMinimal);
+  const fpchar::Cell& cell = minimal.cell("fp_test_1");
+  CHECK(cell.tie_high == std::vector<std::string>({"RESET_B"}));
+  auto deck = fpchar::write_deck(Kind::setup_rise, minimal.corner("tt"), cell, "/kit");
+  CHECK(deck.text.find("\nxdut D VDD CLK Q VDD VSS fp_test_1\n") != std::string::npos);
+
+  CHECK(refused(changed("vdd = 1.2", "vdd = 1.2.0"), "cells.toml:4", "cannot read"));
+  CHECK(refused(changed("slowness = 1.0", "slowness = 1.0\nslope = 2"), "cells.toml:7", "unknown key slope"));
+  CHECK(refused(changed("edges = [\"rise\"]\n", ""), "[cell.fp_test_1]", "has no edges"));
+  CHECK(refused(changed("edges = [\"rise\"]", "edges = [\"both\"]"), "fp_test_1", "neither rise nor fall"));
+  CHECK(refused(changed("loads = [0.001, 0.3]", "loads = [0.3, 0.001]"), "cells.toml:8", "increasing"));
+  CHECK(refused(changed("loads = [0.001, 0.3]", "loads = [0.001,\n0.3]"), "cells.toml:8", "close on its line"));
+  CHECK(refused(changed("tie_high = [\"RESET_B\"]\n", ""), "fp_test_1", "port RESET_B is neither driven nor tied"));
+  CHECK(refused(changed("tie_high", "tie_low = [\"D\"]\ntie_high"), "fp_test_1", "pin D is tied twice or also driven"));
+  CHECK(refused(changed("state = [\"s\", \"sb\"]", "state = [\"s\"]"), "fp_test_1", "state names"));
+  CHECK(refused(changed("[cell.fp_test_1]", "[cells.fp_test_1]"), "cells.toml", "unknown section"));
+  CHECK(refused(changed("pulsed = true", "pulsed = 1"), "cells.toml:20", "wrong type"));
+  CHECK(check::throws<fpchar::DescriptionError>([] { fpchar::read_description("no_such_library.toml"); }));
+
+  // a pulsed cell's clock axis ends at 0.3 ns or later, and no table's clock slew lies past the axis
+  const std::string short_axis =
+      changed("clock_slews = [0.0186, 0.3]\nconstraint_clock_slews = [0.0186, 0.3]\nwidth_clock_slews = [0.3]",
+              "clock_slews = [0.0186, 0.299]\nconstraint_clock_slews = [0.0186, 0.299]\nwidth_clock_slews = [0.299]");
+  CHECK(refused(short_axis, "fp_test_1", "0.3 ns or later"));
+  CHECK(check::accepts([&] { fpchar::parse_description("cells.toml", changed(short_axis, "pulsed = true", "pulsed = false")); }));
+  CHECK(refused(changed("width_clock_slews = [0.3]", "width_clock_slews = [0.301]"), "fp_test_1", "past the end"));
+}
+
+void expressions() {
+  const std::map<std::string, double> values{{"cr", 0.5e-9}, {"dr", 0.1e-9}, {"Offset", -0.2e-9}};
+  CHECK(std::fabs(fpchar::evaluate("0.2n+cr/2+max(0, dr/2-offset)", values) - 0.7e-9) < 1e-21);
+  CHECK(std::fabs(fpchar::evaluate("min(1, 0.5+50p/(2*cr))", values) - 0.55) < 1e-12);
+  CHECK(fpchar::evaluate("1+2*3-4/2", {}) == 5);
+  CHECK(fpchar::evaluate("-(1-3)*2", {}) == 4);
+  CHECK(std::fabs(fpchar::evaluate("1f+2p+3n+4u+5m+6meg+7k", {}) -
+                  (6e6 + 7e3 + 5e-3 + 4e-6 + 3e-9 + 2e-12 + 1e-15)) < 1e-6);
+  CHECK(fpchar::evaluate("abs(-2)", {}) == 2);
+  CHECK(check::throws<fpchar::SourceError>([&] { fpchar::evaluate("cr+gap", values); }));
+  CHECK(check::throws<fpchar::SourceError>([&] { fpchar::evaluate("1+", values); }));
+  CHECK(check::throws<fpchar::SourceError>([&] { fpchar::evaluate("max(1)", values); }));
+  CHECK(check::throws<fpchar::SourceError>([&] { fpchar::evaluate("(1+2", values); }));
+  CHECK(check::throws<fpchar::SourceError>([&] { fpchar::evaluate("1/0", values); }));
+}
+
+const std::vector<Kind> kAllKinds{Kind::delay,      Kind::clock_power, Kind::data_power, Kind::leakage,
+                                  Kind::setup_rise, Kind::setup_fall,  Kind::hold_rise,  Kind::hold_fall,
+                                  Kind::width_high, Kind::width_low,   Kind::period};
+
+// every clock and data slew of the kit's index up to 1.263 ns, whatever the cell's own axis
+const std::vector<double> kSlews{0.0186 * ns, 0.05 * ns, 0.1 * ns, 0.2 * ns, 0.3 * ns, 0.6 * ns, 1.263 * ns};
+
+// each index point, and each searched value across its range
+std::vector<std::map<std::string, double>> trial_points(Kind kind, const fpchar::Cell& cell,
+                                                        const fpchar::Corner& corner) {
+  std::vector<std::map<std::string, double>> points;
+  const double load = cell.grid.constraint_load;
+  auto sweep = [](double from, double to, auto&& each) {
+    for (int k = 0; k <= 40; ++k) each(from + (to - from) * k / 40);
+  };
+  for (double clock : kSlews) {
+    switch (kind) {
+      case Kind::delay:
+        for (double each : cell.grid.loads) points.push_back(fpchar::delay_params(corner, clock, each));
+        break;
+      case Kind::clock_power: points.push_back({{"cslew", clock}, {"load", load}}); break;
+      case Kind::data_power: points.push_back({{"dslew", clock}, {"load", load}}); break;
+      case Kind::leakage: break;
+      case Kind::width_high:
+      case Kind::width_low:
+      case Kind::period: {
+        auto range = fpchar::search_range(kind, clock, cell.pulsed);
+        const char* name = kind == Kind::period ? "period" : "width";
+        sweep(range.least, range.greatest,
+              [&](double x) { points.push_back({{"cslew", clock}, {name, x}, {"load", load}}); });
+        points.push_back({{"cslew", clock}, {name, range.far}, {"load", load}});
+        break;
+      }
+      default: {
+        auto range = fpchar::search_range(kind, clock, cell.pulsed);
+        double sign = kind == Kind::setup_rise || kind == Kind::setup_fall ? -1 : 1;
+        for (double data : kSlews) {
+          sweep(range.least, range.greatest, [&](double x) {
+            points.push_back({{"cslew", clock}, {"dslew", data}, {"offset", sign * x}, {"load", load}});
+          });
+          points.push_back({{"cslew", clock}, {"dslew", data}, {"offset", sign * range.far}, {"load", load}});
+        }
+      }
+    }
+  }
+  return points;
+}
+
+void sources_increase() {
+  fpchar::Cell pulsed = cpsff();
+  fpchar::Cell plain = pulsed;
+  plain.pulsed = false;
+  int checked = 0;
+  for (const auto* cell : {&pulsed, &plain}) {
+    for (const char* corner : {"tt", "ss"}) {
+      for (Kind kind : kAllKinds) {
+        auto deck = fpchar::write_deck(kind, library().corner(corner), *cell, "/kit");
+        for (const auto& params : trial_points(kind, *cell, library().corner(corner))) {
+          try {
+            fpchar::require_increasing(fpchar::pwl_sources(deck.text, params), fpchar::kind_name(kind) + " at " + corner);
+          } catch (const std::exception& error) {
+            std::fprintf(stderr, "  %s\n", error.what());
+            CHECK(false);
+          }
+          ++checked;
+        }
+      }
+    }
+  }
+  CHECK(checked > 10000);
+}
+
+// the second clock rise of the hold deck as it stood before the low phase made room for both ramps
+void sources_catch_overlap() {
+  auto deck = fpchar::write_deck(Kind::hold_rise, library().corner("tt"), cpsff(), "/kit");
+  const std::string now = ".param t2={max(back+0.15n+max(0, dr/2-offset), t1+0.85n+cr)}";
+  CHECK(deck.text.find(now) != std::string::npos);
+  if (deck.text.find(now) == std::string::npos) return;
+  const std::string before = changed(deck.text, now, ".param t2={back+0.15n+max(0, dr/2-offset)}");
+  auto trial = [](double clock) {
+    return std::map<std::string, double>{{"cslew", clock}, {"dslew", 0.0186 * ns}, {"offset", 0.3 * ns}, {"load", 1e-14}};
+  };
+  auto increasing = [](const std::string& text, const std::map<std::string, double>& params) {
+    return check::accepts([&] { fpchar::require_increasing(fpchar::pwl_sources(text, params), "deck"); });
+  };
+  CHECK(increasing(before, trial(0.1 * ns)));
+  CHECK(!increasing(before, trial(0.3 * ns)));
+  CHECK(increasing(deck.text, trial(0.3 * ns)));
+
+  // a parameter the deck does not have, a point that goes back, a point with no value, an open brace
+  CHECK(check::throws<fpchar::SourceError>([&] { fpchar::pwl_sources(deck.text, {{"nosuch", 1.0}}); }));
+  CHECK(check::throws<fpchar::SourceError>(
+      [] { fpchar::require_increasing(fpchar::pwl_sources("v1 a 0 pwl(0 0 1n 1 1n 0)\n", {}), "deck"); }));
+  CHECK(check::throws<fpchar::SourceError>([] { fpchar::pwl_sources("v1 a 0 pwl(0 0 1n)\n", {}); }));
+  CHECK(check::throws<fpchar::SourceError>([] { fpchar::pwl_sources(".param a={1n\nv1 a 0 pwl(0 0 {a} 1)\n", {}); }));
+}
+
+// every rail-to-rail edge of CLK and D takes its slew over 0.6, or mslew over 0.6 for the edges that
+// only set up a trial, and a pulse narrower than its ramp keeps the ramp's slope
+void ramps_follow_slew_rule() {
+  const double vdd = 1.2, clock = 0.3 * ns, data = 1.263 * ns, fixed = 50 * ps / 0.6;
+  for (Kind kind : kAllKinds) {
+    auto deck = fpchar::write_deck(kind, library().corner("tt"), cpsff(), "/kit");
+    std::map<std::string, double> params;
+    for (const auto& [name, value] : deck.params) params[name] = value;
+    if (params.count("cslew")) params["cslew"] = clock;
+    if (params.count("dslew")) params["dslew"] = data;
+    if (params.count("offset")) params["offset"] = 0.5 * ns;
+    if (params.count("period")) params["period"] = 2.5 * ns;
+    for (const auto& source : fpchar::pwl_sources(deck.text, params)) {
+      double own = source.name == "vclk" ? clock / 0.6 : data / 0.6;
+      for (size_t k = 1; k < source.times.size(); ++k) {
+        double swing = std::fabs(source.values[k] - source.values[k - 1]);
+        double time = source.times[k] - source.times[k - 1];
+        if (swing < 1e-9) continue;
+        bool rule = std::fabs(swing - vdd) < 1e-9 && (std::fabs(time - own) < 2e-15 || std::fabs(time - fixed) < 2e-15);
+        if (!rule) {
+          std::fprintf(stderr, "  %s %s edge %zu: %g V in %g ps\n", fpchar::kind_name(kind).c_str(),
+                       source.name.c_str(), k, swing, time / ps);
+        }
+        CHECK(rule);
+      }
+    }
+  }
+
+  for (Kind kind : {Kind::width_high, Kind::width_low}) {
+    auto deck = fpchar::write_deck(kind, library().corner("tt"), cpsff(), "/kit");
+    auto sources = fpchar::pwl_sources(deck.text, {{"cslew", 0.1 * ns}, {"width", 40 * ps}, {"load", 1e-14}});
+    CHECK(sources.size() == 2 && sources[0].name == "vclk");
+    if (sources.empty()) continue;
+    const auto& edge = sources[0];
+    double slope = (edge.values[2] - edge.values[1]) / (edge.times[2] - edge.times[1]);
+    CHECK(std::fabs(std::fabs(slope) - vdd / (0.1 * ns / 0.6)) < 1e-3 * vdd / ns);
+  }
+}
+
+// the hold of a master-slave cell lies near zero or below, and the search reaches down to -1 ns
+void hold_range_reaches_below_zero() {
+  for (bool pulsed : {false, true}) {
+    for (Kind kind : {Kind::hold_rise, Kind::hold_fall}) {
+      auto range = fpchar::search_range(kind, 0.1 * ns, pulsed);
+      CHECK(range.least <= -1.0 * ns);
+      SearchLimits limits;
+      limits.least = range.least;
+      limits.greatest = range.greatest;
+      auto rooted = [](double root) { return [root](double x) { return (root - x) / (1 * ns); }; };
+
+      auto inside = bracketed_secant(rooted(range.least + 1 * ps), range.low, range.high, limits);
+      CHECK(inside.closed);
+      CHECK(std::fabs(inside.root - (range.least + 1 * ps)) < 0.5 * ps);
+
+      auto past = bracketed_secant(rooted(range.least - 1 * ps), range.low, range.high, limits);
+      CHECK(!past.closed);
+      CHECK(past.reason.find("least") != std::string::npos);
+    }
+  }
+  CHECK(fpchar::search_range(Kind::hold_rise, 0.1 * ns, false).low < 0);
+  CHECK(fpchar::search_range(Kind::hold_rise, 0.1 * ns, true).low > 0.2 * ns);
 }
 
 }  // namespace
@@ -257,6 +519,13 @@ int main(int argc, char** argv) {
                      {"period_worst_edge", period_worst_edge},
                      {"measures_read", measures_read},
                      {"corners_known", corners_known},
-                     {"ramp_rule", ramp_rule}},
+                     {"ramp_rule", ramp_rule},
+                     {"description_reads", description_reads},
+                     {"description_refuses", description_refuses},
+                     {"expressions", expressions},
+                     {"sources_increase", sources_increase},
+                     {"sources_catch_overlap", sources_catch_overlap},
+                     {"ramps_follow_slew_rule", ramps_follow_slew_rule},
+                     {"hold_range_reaches_below_zero", hold_range_reaches_below_zero}},
                     argc, argv);
 }

@@ -99,6 +99,22 @@ void refuses_failed_search() {
   CHECK(refused(garbled, "run.log:2", "not a number"));
 }
 
+// ngspice runs a source with out-of-order points, or a changed step, on another waveform than the deck's
+void refuses_ngspice_warning() {
+  const std::string run = delay_run("1e-10", "1e-14", "1.20000e-09");
+  CHECK(refused(title("hold_rise") + "Warning : voltage source vclk has non-increasing PWL time points.\n" + run,
+                "run.log:2", "non-increasing PWL"));
+  CHECK(refused(title("delay") + run + "Warning : current source iin has non-increasing PWL time points.\n",
+                "run.log:15", "ngspice warned"));
+  CHECK(refused(title("delay") + "Warning: TSTEP is larger than the largest step\n" + run, "run.log:2", "TSTEP"));
+  CHECK(refused(title("delay") + run + "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n", "run.log:15",
+                "Timestep too small"));
+  CHECK(refused(title("delay") + "tmax is now set to\t1.000000e-11.\n" + run, "run.log:2", "tmax"));
+
+  // other notes of ngspice are read past
+  CHECK(check::accepts([&] { fplib::parse_log("run.log", title("delay") + "Note: No compatibility mode selected!\n" + run); }));
+}
+
 // logs of ss in the folder of tt are refused whole, naming the log
 void refuses_other_corner() {
   std::vector<fplib::Log> logs{fplib::parse_log("tt/delay.log", title("delay")),
@@ -170,6 +186,7 @@ int main(int argc, char** argv) {
                      {"refuses_unread_line", refuses_unread_line},
                      {"refuses_wrong_conditions", refuses_wrong_conditions},
                      {"refuses_failed_search", refuses_failed_search},
+                     {"refuses_ngspice_warning", refuses_ngspice_warning},
                      {"refuses_other_corner", refuses_other_corner},
                      {"refuses_missing_table", refuses_missing_table},
                      {"constraint_orientation", constraint_orientation},

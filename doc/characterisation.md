@@ -1,6 +1,6 @@
 # Characterisation
 
-Each drawn cell is characterised by the project's own driver, fpchar (src/char), on the netlist that `signoff extract` writes (build/extracted/CELL.spice) with the kit's model sections for the corner. fpchar writes one ngspice deck for each kind of measurement, runs it in ngspice's pipe mode and keeps the whole transcript of the process as a log under build/char/CORNER/CELL/. The Liberty writer, fplib (src/liberty), reads those logs and nothing else, and writes one library a corner, build/lib/CORNER/finch_pulse_CORNER.lib. The Verilog writer, fpverilog, reads the typical library and writes build/verilog/CELL.v. `make views` copies both into lib/ and verilog/, and signoff's rebuilt check holds the committed copies to the built ones.
+Each drawn cell is characterised by the project's own driver, fpchar (src/char), on the netlist that `signoff extract` writes (build/extracted/CELL.spice) with the kit's model sections for the corner. What fpchar knows of a cell and a corner is read from char/library.toml, so a new cell is an entry of that file and not a change of the driver. fpchar writes one ngspice deck for each kind of measurement, runs it in ngspice's pipe mode and keeps the whole transcript of the process as a log under build/char/CORNER/CELL/. The Liberty writer, fplib (src/liberty), reads those logs and nothing else, and writes one library a corner, build/lib/CORNER/finch_pulse_CORNER.lib. The Verilog writer, fpverilog, reads the typical library and writes build/verilog/CELL.v. `make views` copies both into lib/ and verilog/, and signoff's rebuilt check holds the committed copies to the built ones.
 
 | make target | does |
 |---|---|
@@ -8,6 +8,25 @@ Each drawn cell is characterised by the project's own driver, fpchar (src/char),
 | `make liberty` | writes build/lib/tt_1p20V_27C and build/lib/ss_1p08V_125C from the logs |
 | `make verilog` | writes build/verilog/CELL.v from the tt library |
 | `make lib-only` | writes the libraries again from the logs already in build/char, with no simulation |
+
+## Cell description
+
+char/library.toml holds one `[corner.NAME]` section for each corner, an `[index]` section with the index points that every cell shares, and one `[cell.NAME]` section for each cell. A cell's own index keys replace the shared ones. Times are in ns and capacitances in pF.
+
+| key | meaning |
+|---|---|
+| ports | the subckt's ports in order |
+| data, clock, output | the ports that the decks drive as D and CLK and load as Q |
+| tie_high, tie_low | every other input, tied to VDD or VSS |
+| edges | the storing clock edges, rise or fall |
+| state | the stored node at the level of Q and its inverse, set by `.ic` |
+| pulsed | whether the cell forms a pulse at its storing edge |
+| clock_slews | the clock axis of the delay and clock energy tables, whose last point is the CLK max_transition |
+| constraint_clock_slews, constraint_data_slews | the axes of the setup and hold tables |
+| width_clock_slews, period_clock_slews | the clock slews of the pulse width and least period searches |
+| loads, power_data_slews, constraint_load | the load axis, the data pin energy axis and the load of every search trial |
+
+The file is refused, naming the file and line, on an unread value, an unknown key or section, a missing key, a list that does not increase, a port that is neither driven nor tied, or a table clock slew past the end of the clock axis. The clock axis of a pulsed cell must end at 0.3 ns or later. fpchar characterises rising storing edges only, and refuses a cell with a falling one.
 
 ## Corners
 
@@ -32,7 +51,7 @@ The resistor and capacitor sections are res_typ and cap_typ at every corner, as 
 | leakage | leakage_power with when | none | each of the eight states of CLK, D and Q |
 | pin capacitance | CLK and D, rise and fall | none | at the sharpest edge of the pin's energy table |
 
-Delays are taken at 50% of VDD and slews from 20% to 80%, as in the kit's Liberty. The title line of every deck states these thresholds, and the Liberty writer takes them from the logs. The CLK max_transition of every pulsed cell is exactly 0.3 ns and the clock index ends there. The pulsed cells are the CPSFF family, fp_cdmff_1 and fp_detffg_1, whose clocked flip-flop runs on a pulse made at each clock edge. Master-slave cells, and dual-edge cells that are not pulsed, will keep the clock axis to 1.263 ns. Setup, hold, pulse width and period trials load Q with 0.01 pF.
+Delays are taken at 50% of VDD and slews from 20% to 80%, as in the kit's Liberty. The title line of every deck states these thresholds, and the Liberty writer takes them from the logs. The clock index of every cell ends at its CLK max_transition, which is 0.3 ns for fp_cpsff_1. The pulsed cells are the CPSFF family, fp_cdmff_1 and fp_detffg_1, whose clocked flip-flop runs on a pulse made at each clock edge. Master-slave cells, and dual-edge cells that are not pulsed, will keep the clock axis to 1.263 ns. Setup, hold, pulse width and period trials load Q with 0.01 pF.
 
 ## Input edges
 
@@ -44,11 +63,15 @@ A minimum pulse width shorter than the clock ramp is applied as a triangle whose
 
 A job is one table, or the delay and energy grid of one corner. Each job has its own deck and one ngspice process, which runs every trial of the job with `alterparam` and `reset`, one thread a process. Two jobs run at a time (`-j`, JOBS in the Makefile). Search trials run with a largest time step of 10 ps. The error of that step is held under 1 ps by one comparison at a 1 ps step in tests/test_char.py. Delay points take 200 ps of step for each pF of load, from 10 ps up to at most 25 ps, because the output edges at large loads are slow. At ss, 25 ps against 10 ps moved the delays at 0.3 pF by 0.4 ps, their slew by 0.1 ps and the output energy by 0.03%, and at 0.12 pF with a 0.3 ns clock the delay by 0.6 ps and the slew by 0.1 ps.
 
+Every deck is valid at every index point. The time points of each source strictly increase at every clock and data slew up to 1.263 ns and at every value that a search can try, because a phase that would not hold both of its ramps is stretched, and the hold deck's second edge waits until the low phase has room for both clock ramps. A stretch is exactly zero at the slews where the ramps already fit, so those trials are unchanged. fpchar evaluates the sources of each trial with the trial's parameters before it runs it, and refuses the trial where a time point does not follow the one before. Without this, ngspice warns about non-increasing PWL time points and simulates another waveform than the deck describes, which happened to 43 hold trials at the 0.3 ns clock slew before the decks were changed. The unit test char.sources_increase evaluates every deck kind at every slew of the kit's index up to 1.263 ns and at 41 values across each search range, for a pulsed and a master-slave cell at tt and ss, and char.sources_catch_overlap shows that the hold deck as it was fails that check at 0.3 ns.
+
 Each trial starts from the stored state that it needs, set by `.ic` on the cell's state node S and its inverse SB, with the clock at rest. The operating point then settles the pulse chain, node X and the floating nodes of the stack, so no clock edge is spent on setting the state. fpchar prints the runs, searches and CPU time of each job, and at the end the number of ngspice processes and runs, the CPU time of all ngspice processes and the elapsed time.
 
 ## Searches
 
 Setup, hold, pulse widths and the least period are found by a bracketed secant search of at most six trials (src/char/search.cpp). Each trial gives a figure that is at most zero where the trial passes, and passing must grow with the searched value. The first trial is at the middle of the start bracket and the second at the end to which it points, so a good start closes the bracket in two trials. The search then widens the bracket outwards, one trial at a time, until the lower end fails and the upper end passes. It then narrows the bracket with secant steps that carry the Illinois weight. It takes a bisection instead wherever two steps together did not halve the bracket, or where an end of the bracket lies 0.4 or more from zero. A failed capture reads +1 and a trial judged on the kept value about +-0.5, while a growing delay stays nearer zero, so such an end marks a step rather than a slope. It stops when the bracket is 4 ps wide or less, when six trials are spent, or, on a slope, when a trial's figure is within 0.005 of zero. On a slope the value written is the secant root of the last bracket. On a step it is the middle of a bracket of 4 ps or less, and the passing end of a wider one, so that a search cut short by its trial count errs on the safe side.
+
+Each search has a range. Setup runs from -1.0 to 0.9 ns and hold from -1.0 to 1.2 ns. Pulse widths run from 0.01 ns to 1.0 ns or the clock ramp plus 0.5 ns, whichever is longer, and the least period from 0.2 ns or 2.05 clock ramps to 2.5 ns or four clock ramps. The upper end of the width and period ranges is also the reference trial, so a wide pulse or long period reaches the rail at every clock slew. A search that passes at the least value of its range or fails at the greatest fails with that reason, also where it gets there on its last trial.
 
 Of the 88 searches of fp_cpsff_1 at tt and ss in the committed run, 61 ended before their sixth trial, on a bracket of 4 ps or less or on a figure near zero, and 5 more on their sixth trial with a bracket of 4 ps or less. 5 ended on the trial count with a bracket of 4 to 10 ps and 17 with a wider one, up to 256 ps. Most of the wide ones lie at the sharpest clock slew, which is the first row of each table and starts from no row before it, at the slowest data slew, or at the first pulse width and period points. Most of them are slopes, where the secant root stays close: at tt, setup with D rising at a 0.0186 ns clock and 1.263 ns data slew is written as 549.4 ps after a bracket of 205 ps, and the CLK to Q delay of that trial crosses its 10% limit near 533 ps.
 
@@ -61,7 +84,7 @@ A hold trial holds two edges, and its figure is the worse of the two criteria:
 - At the first edge D differs from Q, so the edge changes Q, and D returns at the searched offset after the edge. The trial fails when the CLK to Q delay has grown by more than 10% over its value with D returning 1.2 ns after the edge, or when Q does not keep the new value.
 - At the second edge D equals Q, and D then moves at the same offset. The trial fails when Q leaves its rail by more than half the supply before the pulse has closed and node X has restored. This is the case where the delay rule alone has no delay to judge and would accept data that overwrites Q after the edge (Design review table, Cases from a second reading of the specification, case 1).
 
-Hold of a pulsed cell is close to its pulse width, so it is large and positive.
+Hold of a pulsed cell is close to its pulse width, so it is large and positive. Hold of a master-slave or dual-edge cell lies near zero or below, so every hold search may reach down to -1.0 ns. A pulsed cell's first bracket is 0.25 to 0.4 ns and a master-slave cell's -0.05 to 0.05 ns. tests/test_fpchar.py characterises the hold of a transmission-gate master-slave stand-in (tests/cases/char/standin_ms.spice) whose data path is four inverters long, and finds it negative.
 
 ## Pulse width and least clock period
 
@@ -84,7 +107,10 @@ The title line of each deck names the cell, the kind of measurement, the corner 
 - a log whose corner differs from the corner being written, or whose conditions differ from the other logs of the corner;
 - an analysis at a temperature other than the title's, or a supply measured away from the title's VDD by more than 1 mV;
 - a missing or failed measurement, an unparsed measurement line and a garbled number;
-- a failed search (`fp_failed`), a table with a point missing, and a run that did not store or hold the values it was written for.
+- a failed search (`fp_failed`), a table with a point missing, and a run that did not store or hold the values it was written for;
+- any ngspice warning about a source or a time step, such as non-increasing PWL time points, because the trial then ran on another stimulus than its deck's.
+
+The characterisation stage of `make check` prints the number of such warnings in the logs of its run.
 
 The process, VDD and temperature of the library, its operating conditions and thresholds are taken from the logs. The area is read from the cell's LEF.
 
