@@ -81,6 +81,21 @@ std::string row_text(const std::string& group, const std::string& templ, const T
   return pad + group + " (" + templ + ") {\n" + pad + "  values ( \"" + row + "\" );\n" + pad + "}\n";
 }
 
+bool same_index(const std::vector<double>& a, const std::vector<double>& b) {
+  if (a.size() != b.size()) return false;
+  for (size_t k = 0; k < a.size(); ++k) {
+    if (std::fabs(a[k] - b[k]) > 1e-6 * std::fabs(b[k]) + 1e-30) return false;
+  }
+  return true;
+}
+
+// a table is written against a template of the first cell, so its axes must be the template's
+void require_grid(const Table& table, const Table& templ, const std::string& what) {
+  if (!same_index(table.index_1, templ.index_1) || !same_index(table.index_2, templ.index_2)) {
+    throw LogError(what + " lies on another grid than its template");
+  }
+}
+
 std::string index_text(const std::vector<double>& index, double scale) {
   std::string text;
   for (size_t k = 0; k < index.size(); ++k) text += (k ? ", " : "") + number(index[k] * scale);
@@ -326,6 +341,25 @@ std::string write_library(const Conditions& conditions, const std::vector<CellVi
       << "\");\n    index_2 (\"" << index_text(first.setup_rise.index_2, 1e9) << "\");\n  }\n";
   out << "  lu_table_template (fp_width) {\n    variable_1 : constrained_pin_transition;\n    index_1 (\""
       << index_text(first.width_high.index_1, 1e9) << "\");\n  }\n";
+
+  for (const auto& cell : cells) {
+    for (const Table* table : {&cell.cell_rise, &cell.cell_fall, &cell.rise_transition, &cell.fall_transition,
+                               &cell.q_rise_energy, &cell.q_fall_energy}) {
+      require_grid(*table, first.cell_rise, cell.name + " delay and output energy tables");
+    }
+    for (const Table* table : {&cell.clock_rise_low, &cell.clock_fall_low, &cell.clock_rise_high, &cell.clock_fall_high}) {
+      require_grid(*table, first.clock_rise_low, cell.name + " clock energy tables");
+    }
+    for (const Table* table : {&cell.data_rise_energy, &cell.data_fall_energy}) {
+      require_grid(*table, first.data_rise_energy, cell.name + " data energy tables");
+    }
+    for (const Table* table : {&cell.setup_rise, &cell.setup_fall, &cell.hold_rise, &cell.hold_fall}) {
+      require_grid(*table, first.setup_rise, cell.name + " setup and hold tables");
+    }
+    for (const Table* table : {&cell.width_high, &cell.width_low}) {
+      require_grid(*table, first.width_high, cell.name + " pulse width tables");
+    }
+  }
 
   for (const auto& cell : cells) {
     const std::string pad = "        ";

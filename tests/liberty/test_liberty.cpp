@@ -663,6 +663,41 @@ void cells_keep_own_tables() {
   }
 }
 
+// every table is written against a template of the first cell
+void refuses_other_grid() {
+  auto written = [](const MadeCell& first, const MadeCell& second) {
+    std::vector<fplib::Log> logs = first.logs(), more = second.logs();
+    if (second.name != first.name) logs.insert(logs.end(), more.begin(), more.end());
+    fplib::Conditions conditions;
+    std::vector<fplib::CellView> views;
+    views.push_back(fplib::collect(first.name, logs, "tt_1p20V_27C", conditions));
+    if (second.name != first.name) views.push_back(fplib::collect(second.name, logs, "tt_1p20V_27C", conditions));
+    return fplib::write_library(conditions, views);
+  };
+  MadeCell first, second;
+  second.name = "fp_cpsff_2";
+  CHECK(check::accepts([&] { written(first, second); }));
+
+  MadeCell longer = second;
+  longer.clock_slews.push_back(1.263e-9);
+  CHECK(check::throws<LogError>([&] { written(first, longer); }));
+  CHECK(check::throws<LogError>([&] { written(longer, first); }));
+  MadeCell fewer = second;
+  fewer.power_data_slews.pop_back();
+  CHECK(check::throws<LogError>([&] { written(first, fewer); }));
+
+  // hold tables on another data slew axis than the setup tables of the same cell
+  fplib::Conditions conditions;
+  auto view = fplib::collect(first.name, first.logs(), "tt_1p20V_27C", conditions);
+  view.hold_fall.index_1.back() = 1.0;
+  try {
+    fplib::write_library(conditions, {view});
+    CHECK(false);
+  } catch (const LogError& error) {
+    CHECK(std::string(error.what()).find("fp_cpsff_1 setup and hold tables") != std::string::npos);
+  }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -688,6 +723,7 @@ int main(int argc, char** argv) {
                      {"clock_power_by_state", clock_power_by_state},
                      {"data_power_by_edge", data_power_by_edge},
                      {"leakage_by_state", leakage_by_state},
-                     {"cells_keep_own_tables", cells_keep_own_tables}},
+                     {"cells_keep_own_tables", cells_keep_own_tables},
+                     {"refuses_other_grid", refuses_other_grid}},
                     argc, argv);
 }
