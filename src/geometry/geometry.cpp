@@ -20,29 +20,11 @@ Rect::Rect(Coord left, Coord bottom, Coord right, Coord top)
     : x0(std::min(left, right)), y0(std::min(bottom, top)), x1(std::max(left, right)),
       y1(std::max(bottom, top)) {}
 
-bool Rect::overlaps(const Rect& other) const {
-  return x0 < other.x1 && other.x0 < x1 && y0 < other.y1 && other.y0 < y1;
-}
-
-bool Rect::contains(const Rect& other) const {
-  return x0 <= other.x0 && y0 <= other.y0 && other.x1 <= x1 && other.y1 <= y1;
-}
-
 Rect Rect::united(const Rect& other) const {
   if (empty()) return other;
   if (other.empty()) return *this;
   return Rect(std::min(x0, other.x0), std::min(y0, other.y0), std::max(x1, other.x1),
               std::max(y1, other.y1));
-}
-
-Coord gap(const Rect& a, const Rect& b) {
-  Coord dx = std::max<Coord>(0, std::max(a.x0 - b.x1, b.x0 - a.x1));
-  Coord dy = std::max<Coord>(0, std::max(a.y0 - b.y1, b.y0 - a.y1));
-  if (dx == 0) return dy;
-  if (dy == 0) return dx;
-  // corner to corner, rounded down so that gap < rule holds exactly when the deck flags it
-  double d = std::sqrt(double(dx) * dx + double(dy) * dy);
-  return Coord(std::floor(d));
 }
 
 Point Transform::apply(const Point& p) const {

@@ -1,5 +1,7 @@
 #pragma once
 
+#include <algorithm>
+#include <cmath>
 #include <cstdint>
 #include <map>
 #include <memory>
@@ -50,8 +52,12 @@ struct Rect {
   Coord width() const { return x1 - x0; }
   Coord height() const { return y1 - y0; }
   bool empty() const { return x1 <= x0 || y1 <= y0; }
-  bool overlaps(const Rect& other) const;
-  bool contains(const Rect& other) const;
+  bool overlaps(const Rect& other) const {
+    return x0 < other.x1 && other.x0 < x1 && y0 < other.y1 && other.y0 < y1;
+  }
+  bool contains(const Rect& other) const {
+    return x0 <= other.x0 && y0 <= other.y0 && other.x1 <= x1 && other.y1 <= y1;
+  }
   Rect grown(Coord by) const { return Rect(x0 - by, y0 - by, x1 + by, y1 + by); }
   Rect moved(Coord dx, Coord dy) const { return Rect(x0 + dx, y0 + dy, x1 + dx, y1 + dy); }
   Rect united(const Rect& other) const;
@@ -61,7 +67,15 @@ struct Rect {
 };
 
 // Manhattan distance-free spacing: the gap between two rectangles, 0 when they touch or overlap
-Coord gap(const Rect& a, const Rect& b);
+inline Coord gap(const Rect& a, const Rect& b) {
+  Coord dx = std::max<Coord>(0, std::max(a.x0 - b.x1, b.x0 - a.x1));
+  Coord dy = std::max<Coord>(0, std::max(a.y0 - b.y1, b.y0 - a.y1));
+  if (dx == 0) return dy;
+  if (dy == 0) return dx;
+  // corner to corner, rounded down so that gap < rule holds exactly when the deck flags it
+  double d = std::sqrt(double(dx) * dx + double(dy) * dy);
+  return Coord(std::floor(d));
+}
 
 struct Polygon {
   Layer layer;
