@@ -161,7 +161,15 @@ class Index {
     return id;
   }
 
-  void remove(int id) { items_[id].alive = false; }
+  // a removed item leaves its buckets too, since every round rips up and redraws most nets
+  void remove(int id) {
+    Item& item = items_[id];
+    if (!item.alive) return;
+    item.alive = false;
+    each_bucket(item.layer, item.rect.grown(reach_), [&](std::vector<int>& bucket) {
+      bucket.erase(std::find(bucket.begin(), bucket.end(), id));
+    });
+  }
 
   template <typename Visit>
   void near(int layer, const Rect& rect, Visit visit) const {
@@ -420,13 +428,14 @@ class Router {
     return others * present_;
   }
 
-  long long enter_cost(int net, int id, int from) const {
+  // the cost of entering a node, less the near-miss charge, which alone depends on the step
+  long long enter_base(int net, int id) const {
     int owner = fixed_owner_[id];
     if (owner >= 0) return owner == net ? 0 : kBlocked;
     if (kept_out(id)) return kBlocked;
     long long c = clash(net, layer_of(id), square(id));
     if (c >= kBlocked) return kBlocked;
-    return c + history_[id] + near_miss(net, id, square(id), from);
+    return c + history_[id];
   }
 
   // the same node or a neighbour in the same layer
@@ -672,6 +681,18 @@ class Router {
     long long step_y = g_.y_pitch * p_.costs.step;
     int plane = g_.nx * g_.ny;
     int reached = -1;
+
+    // nothing is drawn during a search, so the clash and history part of a node's cost, an
+    // option's cost and a via's cost are worked out once and kept
+    constexpr long long kUnknown = -1;
+    std::vector<long long> entry(count_, kUnknown), offered(count_, kUnknown);
+    std::vector<long long> via(plane, kUnknown);
+    auto enter_cost = [&](int id, int from) {
+      long long& base = entry[id];
+      if (base == kUnknown) base = enter_base(net, id);
+      if (base >= kBlocked || fixed_owner_[id] == net) return base;
+      return base + near_miss(net, id, square(id), from);
+    };
     while (!open.empty()) {
       auto [c, state] = open.top();
       open.pop();
@@ -700,9 +721,13 @@ class Router {
         long long enter;
         auto target = targets.find(next);
         if (target != targets.end() && target->second.second >= 0) {
-          enter = option_cost(net, spec.terminals[target->second.first].options[target->second.second]);
+          long long& option = offered[next];
+          if (option == kUnknown) {
+            option = option_cost(net, spec.terminals[target->second.first].options[target->second.second]);
+          }
+          enter = option;
         } else {
-          enter = enter_cost(net, next, id);
+          enter = enter_cost(next, id);
         }
         if (enter >= kBlocked) return;
         relax(next, next_way, length * factor + enter);
@@ -713,9 +738,10 @@ class Router {
       step(i, j + 1, 2, step_y);
       int other = layer == kMetal1 ? id + plane : id - plane;
       int m1 = std::min(id, other), m2 = std::max(id, other);
-      long long enter = enter_cost(net, other, -1);
+      long long enter = enter_cost(other, -1);
       if (enter < kBlocked) {
-        long long v = via_cost(net, m1, m2);
+        long long& v = via[m1];
+        if (v == kUnknown) v = via_cost(net, m1, m2);
         if (v < kBlocked) relax(other, 0, v + enter);
       }
     }
