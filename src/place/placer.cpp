@@ -540,10 +540,22 @@ class Placer {
     }
   }
 
+  // diffusion that a pad or gate stripe between x0 and x1 may come too close to; the rest
+  // lies at least the largest poly clearance away along x
+  void find_nearby(Coord x0, Coord x1) {
+    Coord reach = std::max(R.poly_to_active, R.poly_cont_to_active);
+    nearby_.clear();
+    for (std::size_t k = 0; k < out_.active.size(); ++k) {
+      const Rect& a = out_.active[k];
+      if (a.x1 > x0 - reach && a.x0 < x1 + reach) nearby_.push_back(int(k));
+    }
+  }
+
   bool pad_fits(Coord x, Coord y) const {
     Rect pad(x - R.pad_half(), y - R.pad_half(), x + R.pad_half(), y + R.pad_half());
     Rect cut(x - R.cont / 2, y - R.cont / 2, x + R.cont / 2, y + R.cont / 2);
-    for (const auto& a : out_.active) {
+    for (int k : nearby_) {
+      const Rect& a = out_.active[k];
       if (geo::gap(pad, a) < R.poly_to_active || pad.overlaps(a)) return false;
       if (geo::gap(cut, a) < R.poly_cont_to_active) return false;
     }
@@ -562,8 +574,8 @@ class Placer {
     Rect stripe = row == kN ? Rect(x0, frame_.n_bottom + w + clear, x0 + l, y)
                             : Rect(x0, y, x0 + l, frame_.p_top - w - clear);
     if (stripe.empty()) return false;
-    for (std::size_t k = 0; k < out_.active.size(); ++k) {
-      if (int(k) == channel_[column][row]) continue;
+    for (int k : nearby_) {
+      if (k == channel_[column][row]) continue;
       if (stripe.overlaps(out_.active[k]) || geo::gap(stripe, out_.active[k]) < R.poly_to_active) return false;
     }
     return true;
@@ -574,6 +586,14 @@ class Placer {
     for (int c = 0; c < count; ++c) {
       int n = finger(c, kN), p = finger(c, kP);
       std::vector<Coord> rows_n, rows_p, both;
+      Coord x0 = pad_x_[c] - R.pad_half(), x1 = pad_x_[c] + R.pad_half();
+      for (int f : {n, p}) {
+        if (f < 0) continue;
+        Coord l = out_.fingers[f].device->length;
+        x0 = std::min(x0, out_.columns[c].gate - l / 2);
+        x1 = std::max(x1, out_.columns[c].gate - l / 2 + l);
+      }
+      find_nearby(x0, x1);
       auto metal_clear = [&](const std::string& net, Coord y) {
         Rect pad(pad_x_[c] - frame_.pad_half_x, y - frame_.pad_half_y, pad_x_[c] + frame_.pad_half_x,
                  y + frame_.pad_half_y);
@@ -733,6 +753,7 @@ class Placer {
   std::vector<std::array<int, 2>> slot_left_, slot_right_;
   std::vector<std::array<int, 2>> channel_;
   std::vector<Coord> pad_x_;
+  std::vector<int> nearby_;
   std::map<int, int> strip_of_slot_;
 };
 
