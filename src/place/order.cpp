@@ -220,13 +220,34 @@ std::vector<Scored> search(const netlist::Subckt& circuit, const Recipe& recipe,
   const long long kNone = std::numeric_limits<long long>::max();
 
   std::string reason;  // why the first order that could not be placed failed
+  // the walk comes back to orders it has placed before, so every placed order is kept
+  std::map<std::vector<int>, Scored> placed;
   auto evaluate = [&](const Order& order, Scored& into) {
+    std::vector<int> devices;
+    for (const auto& c : order) {
+      devices.push_back(c.n);
+      devices.push_back(c.p);
+    }
+    auto known = placed.find(devices);
+    if (known != placed.end()) {
+      into.cost = known->second.cost;
+      if (into.cost == kNone) return kNone;
+      into.breaks = known->second.breaks;
+      into.width = known->second.width;
+      into.recipe = with_columns(recipe, order, circuit);
+      return into.cost;
+    }
+    Scored& kept = placed[devices];
+    kept.cost = kNone;
     Recipe r = with_columns(recipe, order, circuit);
     try {
       Placement placement = place(circuit, r, frame);
       into.cost = placement_cost(placement, r, &into.breaks);
       into.width = placement.width;
       into.recipe = std::move(r);
+      kept.cost = into.cost;
+      kept.breaks = into.breaks;
+      kept.width = into.width;
       return into.cost;
     } catch (const RecipeError&) {
       throw;
