@@ -191,4 +191,46 @@ Coord least_spacing(const std::vector<Rect>& rects) {
   return best;
 }
 
+struct Merged::Set {
+  gtl::polygon_90_set_data<Coord> data;
+};
+
+Merged::Merged(const std::vector<Rect>& rects) : set_(std::make_unique<Set>()) {
+  for (const auto& r : rects) set_->data.insert(gtl::rectangle_data<Coord>(r.x0, r.y0, r.x1, r.y1));
+}
+
+Merged::~Merged() = default;
+
+long long Merged::area() const { return (long long)gtl::area(set_->data); }
+
+long long Merged::area_in(const Rect& window) const {
+  using namespace gtl::operators;
+  if (window.empty()) return 0;
+  gtl::polygon_90_set_data<Coord> box;
+  box.insert(gtl::rectangle_data<Coord>(window.x0, window.y0, window.x1, window.y1));
+  box &= set_->data;
+  return (long long)gtl::area(box);
+}
+
+std::vector<Region> Merged::regions() const {
+  std::vector<gtl::polygon_90_with_holes_data<Coord>> polys;
+  set_->data.get(polys);
+  std::vector<Region> out;
+  for (const auto& poly : polys) {
+    Region region;
+    for (auto it = poly.begin(); it != poly.end(); ++it) region.outline.push_back(Point{(*it).x(), (*it).y()});
+    for (auto hole = poly.begin_holes(); hole != poly.end_holes(); ++hole) {
+      std::vector<Point> ring;
+      for (auto it = hole->begin(); it != hole->end(); ++it) ring.push_back(Point{(*it).x(), (*it).y()});
+      region.holes.push_back(ring);
+    }
+    region.area = (long long)gtl::area(poly);
+    gtl::rectangle_data<Coord> box;
+    gtl::extents(box, poly);
+    region.box = Rect(gtl::xl(box), gtl::yl(box), gtl::xh(box), gtl::yh(box));
+    out.push_back(std::move(region));
+  }
+  return out;
+}
+
 }  // namespace geo

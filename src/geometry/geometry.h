@@ -170,4 +170,29 @@ std::vector<Rect> merge_to_rects(const std::vector<Rect>& rects);
 // least gap between two disjoint merged regions of the set, or -1 when all is one region
 Coord least_spacing(const std::vector<Rect>& rects);
 
+// one merged region: its outline, its holes, its area net of the holes, and its extent
+struct Region {
+  std::vector<Point> outline;
+  std::vector<std::vector<Point>> holes;
+  long long area = 0;
+  Rect box;
+};
+
+// the union of rectangles, kept for repeated area queries; every rectangle is taken as given
+class Merged {
+ public:
+  explicit Merged(const std::vector<Rect>& rects);
+  ~Merged();
+  Merged(const Merged&) = delete;
+  Merged& operator=(const Merged&) = delete;
+
+  long long area() const;
+  long long area_in(const Rect& window) const;  // 0 for an empty window
+  std::vector<Region> regions() const;
+
+ private:
+  struct Set;
+  std::unique_ptr<Set> set_;
+};
+
 }  // namespace geo

@@ -1,7 +1,6 @@
 #include "router.h"
 
 #include <algorithm>
-#include <boost/polygon/polygon.hpp>
 #include <climits>
 #include <cmath>
 #include <cstdio>
@@ -11,8 +10,6 @@
 #include <stdexcept>
 
 namespace route {
-
-namespace gtl = boost::polygon;
 
 int Grid::column(Coord at) const {
   if (x_pitch <= 0 || (at - x_origin) % x_pitch != 0) return -1;
@@ -36,45 +33,36 @@ struct Edge {
   int polygon = 0;
 };
 
-void ring_edges(const std::vector<gtl::point_data<Coord>>& ring, bool outer, int polygon, std::vector<Edge>& across,
+void ring_edges(const std::vector<geo::Point>& ring, bool outer, int polygon, std::vector<Edge>& across,
                 std::vector<Edge>& along) {
   long long twice = 0;
   std::size_t n = ring.size();
   for (std::size_t k = 0; k < n; ++k) {
     const auto& a = ring[k];
     const auto& b = ring[(k + 1) % n];
-    twice += (long long)a.x() * b.y() - (long long)b.x() * a.y();
+    twice += (long long)a.x * b.y - (long long)b.x * a.y;
   }
   // metal is on the left of each edge for a counter-clockwise outline, and the other way round for a hole
   bool left = (twice > 0) == outer;
   for (std::size_t k = 0; k < n; ++k) {
     const auto& a = ring[k];
     const auto& b = ring[(k + 1) % n];
-    if (a.y() == b.y() && a.x() != b.x()) {
-      bool forward = b.x() > a.x();
+    if (a.y == b.y && a.x != b.x) {
+      bool forward = b.x > a.x;
       // the left of an edge running in +x is above it
-      across.push_back({a.y(), std::min(a.x(), b.x()), std::max(a.x(), b.x()), forward == left, polygon});
-    } else if (a.x() == b.x() && a.y() != b.y()) {
-      bool forward = b.y() > a.y();
+      across.push_back({a.y, std::min(a.x, b.x), std::max(a.x, b.x), forward == left, polygon});
+    } else if (a.x == b.x && a.y != b.y) {
+      bool forward = b.y > a.y;
       // the left of an edge running in +y is to its left, that is not right
-      along.push_back({a.x(), std::min(a.y(), b.y()), std::max(a.y(), b.y()), forward != left, polygon});
+      along.push_back({a.x, std::min(a.y, b.y), std::max(a.y, b.y), forward != left, polygon});
     }
   }
-}
-
-long long metal_in(const gtl::polygon_90_set_data<Coord>& set, const Rect& region) {
-  using namespace gtl::operators;
-  if (region.empty()) return 0;
-  gtl::polygon_90_set_data<Coord> box;
-  box.insert(gtl::rectangle_data<Coord>(region.x0, region.y0, region.x1, region.y1));
-  box &= set;
-  return (long long)gtl::area(box);
 }
 
 // facing edge pairs closer than the limit; across tells whether the edges are horizontal.
 // Metal between two edges shields a gap, and a neck needs metal between its edges.
 void facing(const std::vector<Edge>& edges, bool across, Coord space, Coord width,
-            const gtl::polygon_90_set_data<Coord>& set, std::vector<Offence>& out) {
+            const geo::Merged& set, std::vector<Offence>& out) {
   for (const auto& e : edges) {
     for (const auto& f : edges) {
       if (f.at <= e.at) continue;
@@ -96,7 +84,7 @@ void facing(const std::vector<Edge>& edges, bool across, Coord space, Coord widt
         hi = std::max(e.from, f.from);
       }
       Rect region = across ? Rect(lo, e.at, hi, f.at) : Rect(e.at, lo, f.at, hi);
-      long long inside = metal_in(set, region);
+      long long inside = set.area_in(region);
       long long whole = (long long)region.width() * region.height();
       if (notch && inside > 0) continue;
       if (neck && inside < whole) continue;
@@ -108,21 +96,16 @@ void facing(const std::vector<Edge>& edges, bool across, Coord space, Coord widt
 }  // namespace
 
 std::vector<Offence> offences(const std::vector<Rect>& rects, Coord space, Coord width) {
-  gtl::polygon_90_set_data<Coord> set;
+  std::vector<Rect> solid;
   for (const auto& r : rects) {
-    if (!r.empty()) set.insert(gtl::rectangle_data<Coord>(r.x0, r.y0, r.x1, r.y1));
+    if (!r.empty()) solid.push_back(r);
   }
-  std::vector<gtl::polygon_90_with_holes_data<Coord>> polygons;
-  set.get(polygons);
+  geo::Merged set(solid);
+  std::vector<geo::Region> polygons = set.regions();
   std::vector<Edge> across, along;
   for (std::size_t p = 0; p < polygons.size(); ++p) {
-    const auto& poly = polygons[p];
-    std::vector<gtl::point_data<Coord>> ring(poly.begin(), poly.end());
-    ring_edges(ring, true, int(p), across, along);
-    for (auto hole = poly.begin_holes(); hole != poly.end_holes(); ++hole) {
-      std::vector<gtl::point_data<Coord>> inner(hole->begin(), hole->end());
-      ring_edges(inner, false, int(p), across, along);
-    }
+    ring_edges(polygons[p].outline, true, int(p), across, along);
+    for (const auto& hole : polygons[p].holes) ring_edges(hole, false, int(p), across, along);
   }
   std::vector<Offence> out;
   facing(across, true, space, width, set, out);
@@ -793,12 +776,6 @@ class Router {
     return out;
   }
 
-  static gtl::polygon_90_set_data<Coord> as_set(const std::vector<Rect>& rects) {
-    gtl::polygon_90_set_data<Coord> set;
-    for (const auto& r : rects) set.insert(gtl::rectangle_data<Coord>(r.x0, r.y0, r.x1, r.y1));
-    return set;
-  }
-
   // a net's own metal must keep the spacing to itself and the width everywhere, as the deck
   // measures them on the merged shapes; each offence is mended with whole grid nodes
   bool tidy(int net) {
@@ -944,19 +921,16 @@ class Router {
       long long least = layer == kMetal1 ? p_.rules.metal1_area : p_.rules.metal2_area;
       if (least <= 0) continue;
       for (int round = 0; round < 16; ++round) {
-        std::vector<gtl::polygon_90_with_holes_data<Coord>> pieces;
-        as_set(drawn(net, layer)).get(pieces);
+        std::vector<geo::Region> pieces = geo::Merged(drawn(net, layer)).regions();
         bool small = false;
         for (const auto& piece : pieces) {
-          if ((long long)gtl::area(piece) >= least) continue;
+          if (piece.area >= least) continue;
           small = true;
           if (!lengthen(net, layer, piece, least)) {
             if (p_.costs.verbose) {
-              gtl::rectangle_data<Coord> box;
-              gtl::extents(box, piece);
               std::fprintf(stderr, "  %s: piece of %lld nm2 at %d %d %d %d on layer %d cannot grow\n",
-                           p_.nets[net].name.c_str(), (long long)gtl::area(piece), gtl::xl(box), gtl::yl(box),
-                           gtl::xh(box), gtl::yh(box), layer);
+                           p_.nets[net].name.c_str(), piece.area, piece.box.x0, piece.box.y0, piece.box.x1,
+                           piece.box.y1, layer);
             }
             return false;
           }
@@ -968,11 +942,9 @@ class Router {
     return true;
   }
 
-  bool lengthen(int net, int layer, const gtl::polygon_90_with_holes_data<Coord>& piece, long long least) {
+  bool lengthen(int net, int layer, const geo::Region& piece, long long least) {
     NetState& s = state_[net];
-    gtl::rectangle_data<Coord> box;
-    gtl::extents(box, piece);
-    Rect bounds(gtl::xl(box), gtl::yl(box), gtl::xh(box), gtl::yh(box));
+    const Rect& bounds = piece.box;
     std::vector<int> starts;
     for (const auto& [id, shape] : s.shapes) {
       if (layer_of(id) == layer && bounds.contains(square(id))) starts.push_back(id);
@@ -995,7 +967,7 @@ class Router {
           for (const auto& r : drawn(net, layer)) {
             if (geo::gap(r, bounds) == 0 && (r.overlaps(bounds) || bounds.contains(r))) trial.push_back(r);
           }
-          if ((long long)gtl::area(as_set(trial)) < least) continue;
+          if (geo::Merged(trial).area() < least) continue;
           // the run must not pass close to other pieces of its own net
           for (const auto& r : extra) {
             for (const auto& other : drawn(net, layer)) {
