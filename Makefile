@@ -46,7 +46,9 @@ $(CELLGEN) $(FPCHAR) $(FPLIB) $(FPVERILOG): FORCE
 
 FORCE:
 
-tests-built: generator
+# every target in one build, so that both jobs have work from the start
+tests-built:
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(CMAKE_DIR) -j $(JOBS)
 
 build/gds/%.gds build/lef/%.lef: cells/%.spice $(CELLGEN)
