@@ -7,6 +7,7 @@ SHELL := /bin/bash
 PYTHON_EXE ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
+PY_READY := $(VENV)/ready
 JOBS ?= 2
 
 DRAWN := fp_cpsff_1
@@ -124,21 +125,23 @@ views: all
 rules:
 	python3 src/rules/gen_rules.py $(KIT_JSON) src/rules/sg13g2_rules.h
 
-$(PY):
-	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q --disable-pip-version-check pytest gdstk klayout
+# the host's pip fills the venv, which saves installing pip into it, and leaves compiling to the first import
+$(PY_READY):
+	python3 -m venv --without-pip $(VENV)
+	python3 -m pip --python $(PY) install -q --no-compile --disable-pip-version-check pytest pytest-xdist gdstk klayout
+	touch $@
 
 unit: tests-built
 	ctest --test-dir $(CMAKE_DIR) --output-on-failure -j $(JOBS)
 
-pytest: $(PY) generator
+pytest: $(PY_READY) generator
 	rm -f build/ngspice_pytest.txt
-	FP_BUILD_DIR=$(CMAKE_DIR) FP_NGSPICE_TALLY=$(CURDIR)/build/ngspice_pytest.txt $(PY) -m pytest -q tests \
+	FP_BUILD_DIR=$(CMAKE_DIR) FP_NGSPICE_TALLY=$(CURDIR)/build/ngspice_pytest.txt $(PY) -m pytest -q -n $(JOBS) tests \
 	  --ignore=tests/test_char.py --ignore=tests/test_race.py
 	echo "ngspice runs in pytest: $$(cat build/ngspice_pytest.txt 2>/dev/null | wc -l)"
 
 # tests on the extracted cell and its Liberty, once both are written
-cell-tests: $(PY) liberty
+cell-tests: $(PY_READY) liberty
 	rm -f build/ngspice_cell_tests.txt
 	FP_BUILD_DIR=$(CMAKE_DIR) FP_NGSPICE_TALLY=$(CURDIR)/build/ngspice_cell_tests.txt $(PY) -m pytest -q \
 	  tests/test_char.py tests/test_race.py

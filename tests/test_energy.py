@@ -121,6 +121,7 @@ def test_kit_cells_are_copied_whole_and_a_missing_one_refuses(tmp_path):
         kit_cells(tmp_path, ("sg13g2_inv_1", "sg13g2_nocell_1"))
 
 
+@pytest.mark.slow
 def test_pin_shares_match_capacitors_charged_by_the_kit_buffer(tmp_path):
     # a loaded sg13g2_buf_2 also draws more of its own energy, about 4% to 6% of C*VDD^2
     # at 20 fF to 30 fF but 12% at 4 fF, so the capacitors are large enough to stay inside 10%
@@ -139,6 +140,7 @@ def test_pin_shares_match_capacitors_charged_by_the_kit_buffer(tmp_path):
     assert figure(output, "cell_e100_fj") - idle == pytest.approx(data / 2, rel=0.1)
 
 
+@pytest.mark.slow
 def test_clock_share_of_the_cell_matches_its_pin_charge(tmp_path):
     # both with D low, since the bench takes its clock share in the all-zero pattern
     includes = [kit_cells(tmp_path / "kit", ("sg13g2_buf_2", "sg13g2_inv_1")), STANDIN_DFRBP]
