@@ -296,9 +296,24 @@ quit
 """
 
 
+@pytest.fixture(scope="session")
+def keeper_point(tmp_path_factory):
+    """The keeper bench on the cell as it stands, run once for each operating point."""
+    outputs = {}
+
+    def point(vdd, corner="tt", temp=27):
+        key = (vdd, corner, temp)
+        if key not in outputs:
+            folder = tmp_path_factory.mktemp(f"keeper_{corner}")
+            outputs[key] = run_deck(folder, KEEPER, CELL, dict(vdd=vdd), corner=corner, temp=temp)
+        return outputs[key]
+
+    return point
+
+
 @pytest.mark.parametrize("corner, vdd, temp", [("tt", 1.2, 27), ("sf", 1.08, -40)])
-def test_x_level_matches_a_long_transient(tmp_path, corner, vdd, temp):
-    point = run_deck(tmp_path / "op", KEEPER, CELL, dict(vdd=vdd), corner=corner, temp=temp)
+def test_x_level_matches_a_long_transient(tmp_path, keeper_point, corner, vdd, temp):
+    point = keeper_point(vdd, corner, temp)
     settled = run_deck(tmp_path / "tran", KEEPER, CELL, dict(vdd=vdd), corner=corner, temp=temp,
                        body=SETTLE)
     x_low = figure(point, "x_low_pct")
@@ -316,15 +331,15 @@ def run_keeper_op(folder, change):
     return run_deck(folder, KEEPER, CELL, dict(vdd=1.2), body=text.replace(*change))
 
 
-def test_x_stays_high_with_the_conditional_device_held_off(tmp_path):
-    normal = run_keeper_op(tmp_path / "normal", ("vforce_sb xhold.sb 0 {vdd}", "vforce_sb xhold.sb 0 {vdd}"))
+def test_x_stays_high_with_the_conditional_device_held_off(tmp_path, keeper_point):
+    normal = keeper_point(1.2)
     held_off = run_keeper_op(tmp_path / "off", ("vforce_sb xhold.sb 0 {vdd}", "vforce_sb xhold.sb 0 0"))
     assert figure(normal, "x_low_pct") < 7.5
     assert figure(held_off, "x_low_pct") > 95
 
 
-def test_qh_shows_a_force_that_missed_its_net(tmp_path):
-    normal = run_keeper_op(tmp_path / "normal", ("vforce_sb xhold.sb 0 {vdd}", "vforce_sb xhold.sb 0 {vdd}"))
+def test_qh_shows_a_force_that_missed_its_net(tmp_path, keeper_point):
+    normal = keeper_point(1.2)
     missed = run_keeper_op(tmp_path / "missed", ("vforce_sb xhold.sb 0 {vdd}", "vforce_sb xhold.nosuch 0 {vdd}"))
     assert figure(normal, "qh_pct") < 10
     assert figure(missed, "qh_pct") > 90
