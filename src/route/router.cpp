@@ -429,6 +429,19 @@ class Router {
     return (d == 1 && std::abs(ia - ib) == 1) || d == nx;
   }
 
+  // metal of its own net within the spacing of a node but not touching it, which near_miss() examines
+  bool own_metal_near(int net, int id) const {
+    Rect shape = square(id);
+    Coord limit = space(layer_of(id));
+    bool found = false;
+    index_->near(layer_of(id), shape, [&](int, const Item& item) {
+      if (found || item.net != net) return;
+      Coord gap = geo::gap(shape, item.rect);
+      found = gap != 0 && gap < limit;
+    });
+    return found;
+  }
+
   // metal of its own net that a new node would pass closer than the spacing without joining:
   // the deck sees a notch there, which tidy() would have to mend, so such steps cost extra
   long long near_miss(int net, int id, const Rect& shape, int from) const {
@@ -666,15 +679,18 @@ class Router {
     int reached = -1;
 
     // nothing is drawn during a search, so the clash and history part of a node's cost, an
-    // option's cost and a via's cost are worked out once and kept
+    // option's cost, a via's cost and whether a node has its own net's metal close by are
+    // worked out once and kept
     constexpr long long kUnknown = -1;
     std::vector<long long> entry(count_, kUnknown), offered(count_, kUnknown);
     std::vector<long long> via(plane, kUnknown);
+    std::vector<signed char> crowded(count_, -1);
     auto enter_cost = [&](int id, int from) {
       long long& base = entry[id];
       if (base == kUnknown) base = enter_base(net, id);
       if (base >= kBlocked || fixed_owner_[id] == net) return base;
-      return base + near_miss(net, id, square(id), from);
+      if (crowded[id] < 0) crowded[id] = own_metal_near(net, id);
+      return crowded[id] ? base + near_miss(net, id, square(id), from) : base;
     };
     while (!open.empty()) {
       auto [c, state] = open.top();
