@@ -189,9 +189,12 @@ class Placer {
     const long long kHuge = 1LL << 40;
     std::vector<std::array<long long, 4>> cost(count);
     std::vector<std::array<int, 4>> back(count);
-    auto nets = [&](int c, int row, int orientation, std::string& left, std::string& right) {
+    // the diffusion nets on the left and right, as terminals() orients them
+    auto nets = [&](int c, int row, int orientation) {
       const Position& at = positions_[c];
-      terminals(circuit_.devices[at.device[row]], at.finger[row], orientation, left, right);
+      const netlist::Device& d = circuit_.devices[at.device[row]];
+      bool plain = (at.finger[row] + orientation) % 2 == 0;
+      return plain ? std::pair(&d.source, &d.drain) : std::pair(&d.drain, &d.source);
     };
     auto valid = [&](int c, int state) {
       for (int row = 0; row < 2; ++row) {
@@ -218,10 +221,9 @@ class Placer {
       long long extra = 0;
       for (int row = 0; row < 2; ++row) {
         if (positions_[c].device[row] < 0) continue;
-        std::string left, right;
-        nets(c, row, (state >> row) & 1, left, right);
+        auto [left, right] = nets(c, row, (state >> row) & 1);
         for (int side = 0; side < 2; ++side) {
-          const std::string& net = side == 0 ? left : right;
+          const std::string& net = side == 0 ? *left : *right;
           auto found = gates.find(net);
           if (power(net) || found == gates.end()) continue;
           double mean = double(found->second.first) / found->second.second;
@@ -230,13 +232,17 @@ class Placer {
       }
       return extra;
     };
+    std::vector<std::array<long long, 4>> facing_cost(count);
+    for (int c = 0; c < count; ++c) {
+      for (int s = 0; s < 4; ++s) facing_cost[c][s] = valid(c, s) ? facing(c, s) : 0;
+    }
     for (int c = 0; c < count; ++c) {
       for (int s = 0; s < 4; ++s) {
         cost[c][s] = kHuge;
         back[c][s] = -1;
         if (!valid(c, s)) continue;
         if (c == 0) {
-          cost[c][s] = facing(c, s);
+          cost[c][s] = facing_cost[c][s];
           continue;
         }
         for (int t = 0; t < 4; ++t) {
@@ -247,15 +253,12 @@ class Placer {
             int here = positions_[c].device[row], there = positions_[c - 1].device[row];
             int o = (s >> row) & 1, u = (t >> row) & 1;
             if (here >= 0 && here == there && o != u) allowed = false;
-            if (here >= 0 && there >= 0 && allowed) {
-              std::string l0, r0, l1, r1;
-              nets(c - 1, row, u, l0, r0);
-              nets(c, row, o, l1, r1);
-              if (r0 != l1) step = 1000;
+            if (here >= 0 && there >= 0 && allowed && *nets(c - 1, row, u).second != *nets(c, row, o).first) {
+              step = 1000;
             }
           }
           if (!allowed) continue;
-          step += facing(c, s);
+          step += facing_cost[c][s];
           if (cost[c - 1][t] + step < cost[c][s]) {
             cost[c][s] = cost[c - 1][t] + step;
             back[c][s] = t;
@@ -594,11 +597,19 @@ class Placer {
         x1 = std::max(x1, out_.columns[c].gate - l / 2 + l);
       }
       find_nearby(x0, x1);
+      // strips a spacing or more away along x never come too close to the pad
+      std::vector<const Strip*> strips;
+      for (const auto& s : out_.strips) {
+        if (s.rect.x1 > pad_x_[c] - frame_.pad_half_x - R.metal1_space &&
+            s.rect.x0 < pad_x_[c] + frame_.pad_half_x + R.metal1_space) {
+          strips.push_back(&s);
+        }
+      }
       auto metal_clear = [&](const std::string& net, Coord y) {
         Rect pad(pad_x_[c] - frame_.pad_half_x, y - frame_.pad_half_y, pad_x_[c] + frame_.pad_half_x,
                  y + frame_.pad_half_y);
-        for (const auto& s : out_.strips) {
-          if (s.net != net && geo::gap(pad, s.rect) < R.metal1_space) return false;
+        for (const Strip* s : strips) {
+          if (geo::gap(pad, s->rect) < R.metal1_space && s->net != net) return false;
         }
         return true;
       };
