@@ -136,7 +136,7 @@ unit: tests-built
 
 pytest: $(PY_READY) generator
 	rm -f build/ngspice_pytest.txt
-	FP_BUILD_DIR=$(CMAKE_DIR) FP_NGSPICE_TALLY=$(CURDIR)/build/ngspice_pytest.txt $(PY) -m pytest -q -n $(JOBS) tests \
+	FP_BUILD_DIR=$(CMAKE_DIR) FP_NGSPICE_TALLY=$(CURDIR)/build/ngspice_pytest.txt $(PY) -m pytest -q -n $(JOBS) --dist loadgroup tests \
 	  --ignore=tests/test_char.py --ignore=tests/test_race.py
 	echo "ngspice runs in pytest: $$(cat build/ngspice_pytest.txt 2>/dev/null | wc -l)"
 
