@@ -178,7 +178,7 @@ struct Region {
   Rect box;
 };
 
-// the union of rectangles, kept for repeated area queries; every rectangle is taken as given
+// the union of rectangles, kept for repeated area queries, with every rectangle taken as given
 class Merged {
  public:
   explicit Merged(const std::vector<Rect>& rects);

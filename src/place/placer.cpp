@@ -543,8 +543,8 @@ class Placer {
     }
   }
 
-  // diffusion that a pad or gate stripe between x0 and x1 may come too close to; the rest
-  // lies at least the largest poly clearance away along x
+  // diffusion that a pad or gate stripe between x0 and x1 may come too close to, since the
+  // rest lies at least the largest poly clearance away along x
   void find_nearby(Coord x0, Coord x1) {
     Coord reach = std::max(R.poly_to_active, R.poly_cont_to_active);
     nearby_.clear();
