@@ -189,9 +189,12 @@ class Placer {
     const long long kHuge = 1LL << 40;
     std::vector<std::array<long long, 4>> cost(count);
     std::vector<std::array<int, 4>> back(count);
-    auto nets = [&](int c, int row, int orientation, std::string& left, std::string& right) {
+    // the diffusion nets on the left and right, as terminals() orients them
+    auto nets = [&](int c, int row, int orientation) {
       const Position& at = positions_[c];
-      terminals(circuit_.devices[at.device[row]], at.finger[row], orientation, left, right);
+      const netlist::Device& d = circuit_.devices[at.device[row]];
+      bool plain = (at.finger[row] + orientation) % 2 == 0;
+      return plain ? std::pair(&d.source, &d.drain) : std::pair(&d.drain, &d.source);
     };
     auto valid = [&](int c, int state) {
       for (int row = 0; row < 2; ++row) {
@@ -218,10 +221,9 @@ class Placer {
       long long extra = 0;
       for (int row = 0; row < 2; ++row) {
         if (positions_[c].device[row] < 0) continue;
-        std::string left, right;
-        nets(c, row, (state >> row) & 1, left, right);
+        auto [left, right] = nets(c, row, (state >> row) & 1);
         for (int side = 0; side < 2; ++side) {
-          const std::string& net = side == 0 ? left : right;
+          const std::string& net = side == 0 ? *left : *right;
           auto found = gates.find(net);
           if (power(net) || found == gates.end()) continue;
           double mean = double(found->second.first) / found->second.second;
@@ -230,13 +232,17 @@ class Placer {
       }
       return extra;
     };
+    std::vector<std::array<long long, 4>> facing_cost(count);
+    for (int c = 0; c < count; ++c) {
+      for (int s = 0; s < 4; ++s) facing_cost[c][s] = valid(c, s) ? facing(c, s) : 0;
+    }
     for (int c = 0; c < count; ++c) {
       for (int s = 0; s < 4; ++s) {
         cost[c][s] = kHuge;
         back[c][s] = -1;
         if (!valid(c, s)) continue;
         if (c == 0) {
-          cost[c][s] = facing(c, s);
+          cost[c][s] = facing_cost[c][s];
           continue;
         }
         for (int t = 0; t < 4; ++t) {
@@ -247,15 +253,12 @@ class Placer {
             int here = positions_[c].device[row], there = positions_[c - 1].device[row];
             int o = (s >> row) & 1, u = (t >> row) & 1;
             if (here >= 0 && here == there && o != u) allowed = false;
-            if (here >= 0 && there >= 0 && allowed) {
-              std::string l0, r0, l1, r1;
-              nets(c - 1, row, u, l0, r0);
-              nets(c, row, o, l1, r1);
-              if (r0 != l1) step = 1000;
+            if (here >= 0 && there >= 0 && allowed && *nets(c - 1, row, u).second != *nets(c, row, o).first) {
+              step = 1000;
             }
           }
           if (!allowed) continue;
-          step += facing(c, s);
+          step += facing_cost[c][s];
           if (cost[c - 1][t] + step < cost[c][s]) {
             cost[c][s] = cost[c - 1][t] + step;
             back[c][s] = t;
@@ -540,10 +543,22 @@ class Placer {
     }
   }
 
+  // diffusion that a pad or gate stripe between x0 and x1 may come too close to, since the
+  // rest lies at least the largest poly clearance away along x
+  void find_nearby(Coord x0, Coord x1) {
+    Coord reach = std::max(R.poly_to_active, R.poly_cont_to_active);
+    nearby_.clear();
+    for (std::size_t k = 0; k < out_.active.size(); ++k) {
+      const Rect& a = out_.active[k];
+      if (a.x1 > x0 - reach && a.x0 < x1 + reach) nearby_.push_back(int(k));
+    }
+  }
+
   bool pad_fits(Coord x, Coord y) const {
     Rect pad(x - R.pad_half(), y - R.pad_half(), x + R.pad_half(), y + R.pad_half());
     Rect cut(x - R.cont / 2, y - R.cont / 2, x + R.cont / 2, y + R.cont / 2);
-    for (const auto& a : out_.active) {
+    for (int k : nearby_) {
+      const Rect& a = out_.active[k];
       if (geo::gap(pad, a) < R.poly_to_active || pad.overlaps(a)) return false;
       if (geo::gap(cut, a) < R.poly_cont_to_active) return false;
     }
@@ -562,8 +577,8 @@ class Placer {
     Rect stripe = row == kN ? Rect(x0, frame_.n_bottom + w + clear, x0 + l, y)
                             : Rect(x0, y, x0 + l, frame_.p_top - w - clear);
     if (stripe.empty()) return false;
-    for (std::size_t k = 0; k < out_.active.size(); ++k) {
-      if (int(k) == channel_[column][row]) continue;
+    for (int k : nearby_) {
+      if (k == channel_[column][row]) continue;
       if (stripe.overlaps(out_.active[k]) || geo::gap(stripe, out_.active[k]) < R.poly_to_active) return false;
     }
     return true;
@@ -574,11 +589,27 @@ class Placer {
     for (int c = 0; c < count; ++c) {
       int n = finger(c, kN), p = finger(c, kP);
       std::vector<Coord> rows_n, rows_p, both;
+      Coord x0 = pad_x_[c] - R.pad_half(), x1 = pad_x_[c] + R.pad_half();
+      for (int f : {n, p}) {
+        if (f < 0) continue;
+        Coord l = out_.fingers[f].device->length;
+        x0 = std::min(x0, out_.columns[c].gate - l / 2);
+        x1 = std::max(x1, out_.columns[c].gate - l / 2 + l);
+      }
+      find_nearby(x0, x1);
+      // strips a spacing or more away along x never come too close to the pad
+      std::vector<const Strip*> strips;
+      for (const auto& s : out_.strips) {
+        if (s.rect.x1 > pad_x_[c] - frame_.pad_half_x - R.metal1_space &&
+            s.rect.x0 < pad_x_[c] + frame_.pad_half_x + R.metal1_space) {
+          strips.push_back(&s);
+        }
+      }
       auto metal_clear = [&](const std::string& net, Coord y) {
         Rect pad(pad_x_[c] - frame_.pad_half_x, y - frame_.pad_half_y, pad_x_[c] + frame_.pad_half_x,
                  y + frame_.pad_half_y);
-        for (const auto& s : out_.strips) {
-          if (s.net != net && geo::gap(pad, s.rect) < R.metal1_space) return false;
+        for (const Strip* s : strips) {
+          if (geo::gap(pad, s->rect) < R.metal1_space && s->net != net) return false;
         }
         return true;
       };
@@ -733,6 +764,7 @@ class Placer {
   std::vector<std::array<int, 2>> slot_left_, slot_right_;
   std::vector<std::array<int, 2>> channel_;
   std::vector<Coord> pad_x_;
+  std::vector<int> nearby_;
   std::map<int, int> strip_of_slot_;
 };
 

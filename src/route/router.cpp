@@ -1,7 +1,6 @@
 #include "router.h"
 
 #include <algorithm>
-#include <boost/polygon/polygon.hpp>
 #include <climits>
 #include <cmath>
 #include <cstdio>
@@ -11,8 +10,6 @@
 #include <stdexcept>
 
 namespace route {
-
-namespace gtl = boost::polygon;
 
 int Grid::column(Coord at) const {
   if (x_pitch <= 0 || (at - x_origin) % x_pitch != 0) return -1;
@@ -36,45 +33,36 @@ struct Edge {
   int polygon = 0;
 };
 
-void ring_edges(const std::vector<gtl::point_data<Coord>>& ring, bool outer, int polygon, std::vector<Edge>& across,
+void ring_edges(const std::vector<geo::Point>& ring, bool outer, int polygon, std::vector<Edge>& across,
                 std::vector<Edge>& along) {
   long long twice = 0;
   std::size_t n = ring.size();
   for (std::size_t k = 0; k < n; ++k) {
     const auto& a = ring[k];
     const auto& b = ring[(k + 1) % n];
-    twice += (long long)a.x() * b.y() - (long long)b.x() * a.y();
+    twice += (long long)a.x * b.y - (long long)b.x * a.y;
   }
   // metal is on the left of each edge for a counter-clockwise outline, and the other way round for a hole
   bool left = (twice > 0) == outer;
   for (std::size_t k = 0; k < n; ++k) {
     const auto& a = ring[k];
     const auto& b = ring[(k + 1) % n];
-    if (a.y() == b.y() && a.x() != b.x()) {
-      bool forward = b.x() > a.x();
+    if (a.y == b.y && a.x != b.x) {
+      bool forward = b.x > a.x;
       // the left of an edge running in +x is above it
-      across.push_back({a.y(), std::min(a.x(), b.x()), std::max(a.x(), b.x()), forward == left, polygon});
-    } else if (a.x() == b.x() && a.y() != b.y()) {
-      bool forward = b.y() > a.y();
+      across.push_back({a.y, std::min(a.x, b.x), std::max(a.x, b.x), forward == left, polygon});
+    } else if (a.x == b.x && a.y != b.y) {
+      bool forward = b.y > a.y;
       // the left of an edge running in +y is to its left, that is not right
-      along.push_back({a.x(), std::min(a.y(), b.y()), std::max(a.y(), b.y()), forward != left, polygon});
+      along.push_back({a.x, std::min(a.y, b.y), std::max(a.y, b.y), forward != left, polygon});
     }
   }
-}
-
-long long metal_in(const gtl::polygon_90_set_data<Coord>& set, const Rect& region) {
-  using namespace gtl::operators;
-  if (region.empty()) return 0;
-  gtl::polygon_90_set_data<Coord> box;
-  box.insert(gtl::rectangle_data<Coord>(region.x0, region.y0, region.x1, region.y1));
-  box &= set;
-  return (long long)gtl::area(box);
 }
 
 // facing edge pairs closer than the limit; across tells whether the edges are horizontal.
 // Metal between two edges shields a gap, and a neck needs metal between its edges.
 void facing(const std::vector<Edge>& edges, bool across, Coord space, Coord width,
-            const gtl::polygon_90_set_data<Coord>& set, std::vector<Offence>& out) {
+            const geo::Merged& set, std::vector<Offence>& out) {
   for (const auto& e : edges) {
     for (const auto& f : edges) {
       if (f.at <= e.at) continue;
@@ -96,7 +84,7 @@ void facing(const std::vector<Edge>& edges, bool across, Coord space, Coord widt
         hi = std::max(e.from, f.from);
       }
       Rect region = across ? Rect(lo, e.at, hi, f.at) : Rect(e.at, lo, f.at, hi);
-      long long inside = metal_in(set, region);
+      long long inside = set.area_in(region);
       long long whole = (long long)region.width() * region.height();
       if (notch && inside > 0) continue;
       if (neck && inside < whole) continue;
@@ -108,21 +96,16 @@ void facing(const std::vector<Edge>& edges, bool across, Coord space, Coord widt
 }  // namespace
 
 std::vector<Offence> offences(const std::vector<Rect>& rects, Coord space, Coord width) {
-  gtl::polygon_90_set_data<Coord> set;
+  std::vector<Rect> solid;
   for (const auto& r : rects) {
-    if (!r.empty()) set.insert(gtl::rectangle_data<Coord>(r.x0, r.y0, r.x1, r.y1));
+    if (!r.empty()) solid.push_back(r);
   }
-  std::vector<gtl::polygon_90_with_holes_data<Coord>> polygons;
-  set.get(polygons);
+  geo::Merged set(solid);
+  std::vector<geo::Region> polygons = set.regions();
   std::vector<Edge> across, along;
   for (std::size_t p = 0; p < polygons.size(); ++p) {
-    const auto& poly = polygons[p];
-    std::vector<gtl::point_data<Coord>> ring(poly.begin(), poly.end());
-    ring_edges(ring, true, int(p), across, along);
-    for (auto hole = poly.begin_holes(); hole != poly.end_holes(); ++hole) {
-      std::vector<gtl::point_data<Coord>> inner(hole->begin(), hole->end());
-      ring_edges(inner, false, int(p), across, along);
-    }
+    ring_edges(polygons[p].outline, true, int(p), across, along);
+    for (const auto& hole : polygons[p].holes) ring_edges(hole, false, int(p), across, along);
   }
   std::vector<Offence> out;
   facing(across, true, space, width, set, out);
@@ -161,7 +144,15 @@ class Index {
     return id;
   }
 
-  void remove(int id) { items_[id].alive = false; }
+  // a removed item leaves its buckets too, since every round rips up and redraws most nets
+  void remove(int id) {
+    Item& item = items_[id];
+    if (!item.alive) return;
+    item.alive = false;
+    each_bucket(item.layer, item.rect.grown(reach_), [&](std::vector<int>& bucket) {
+      bucket.erase(std::find(bucket.begin(), bucket.end(), id));
+    });
+  }
 
   template <typename Visit>
   void near(int layer, const Rect& rect, Visit visit) const {
@@ -420,13 +411,14 @@ class Router {
     return others * present_;
   }
 
-  long long enter_cost(int net, int id, int from) const {
+  // the cost of entering a node, less the near-miss charge, which alone depends on the step
+  long long enter_base(int net, int id) const {
     int owner = fixed_owner_[id];
     if (owner >= 0) return owner == net ? 0 : kBlocked;
     if (kept_out(id)) return kBlocked;
     long long c = clash(net, layer_of(id), square(id));
     if (c >= kBlocked) return kBlocked;
-    return c + history_[id] + near_miss(net, id, square(id), from);
+    return c + history_[id];
   }
 
   // the same node or a neighbour in the same layer
@@ -435,6 +427,19 @@ class Router {
     int ia = a % nx, ib = b % nx;
     int d = std::abs(a - b);
     return (d == 1 && std::abs(ia - ib) == 1) || d == nx;
+  }
+
+  // metal of its own net within the spacing of a node but not touching it, which near_miss() examines
+  bool own_metal_near(int net, int id) const {
+    Rect shape = square(id);
+    Coord limit = space(layer_of(id));
+    bool found = false;
+    index_->near(layer_of(id), shape, [&](int, const Item& item) {
+      if (found || item.net != net) return;
+      Coord gap = geo::gap(shape, item.rect);
+      found = gap != 0 && gap < limit;
+    });
+    return found;
   }
 
   // metal of its own net that a new node would pass closer than the spacing without joining:
@@ -672,6 +677,21 @@ class Router {
     long long step_y = g_.y_pitch * p_.costs.step;
     int plane = g_.nx * g_.ny;
     int reached = -1;
+
+    // nothing is drawn during a search, so the clash and history part of a node's cost, an
+    // option's cost, a via's cost and whether a node has its own net's metal close by are
+    // worked out once and kept
+    constexpr long long kUnknown = -1;
+    std::vector<long long> entry(count_, kUnknown), offered(count_, kUnknown);
+    std::vector<long long> via(plane, kUnknown);
+    std::vector<signed char> crowded(count_, -1);
+    auto enter_cost = [&](int id, int from) {
+      long long& base = entry[id];
+      if (base == kUnknown) base = enter_base(net, id);
+      if (base >= kBlocked || fixed_owner_[id] == net) return base;
+      if (crowded[id] < 0) crowded[id] = own_metal_near(net, id);
+      return crowded[id] ? base + near_miss(net, id, square(id), from) : base;
+    };
     while (!open.empty()) {
       auto [c, state] = open.top();
       open.pop();
@@ -700,9 +720,13 @@ class Router {
         long long enter;
         auto target = targets.find(next);
         if (target != targets.end() && target->second.second >= 0) {
-          enter = option_cost(net, spec.terminals[target->second.first].options[target->second.second]);
+          long long& option = offered[next];
+          if (option == kUnknown) {
+            option = option_cost(net, spec.terminals[target->second.first].options[target->second.second]);
+          }
+          enter = option;
         } else {
-          enter = enter_cost(net, next, id);
+          enter = enter_cost(next, id);
         }
         if (enter >= kBlocked) return;
         relax(next, next_way, length * factor + enter);
@@ -713,9 +737,10 @@ class Router {
       step(i, j + 1, 2, step_y);
       int other = layer == kMetal1 ? id + plane : id - plane;
       int m1 = std::min(id, other), m2 = std::max(id, other);
-      long long enter = enter_cost(net, other, -1);
+      long long enter = enter_cost(other, -1);
       if (enter < kBlocked) {
-        long long v = via_cost(net, m1, m2);
+        long long& v = via[m1];
+        if (v == kUnknown) v = via_cost(net, m1, m2);
         if (v < kBlocked) relax(other, 0, v + enter);
       }
     }
@@ -765,12 +790,6 @@ class Router {
       if (f.net == net && f.layer == layer) out.push_back(f.rect);
     }
     return out;
-  }
-
-  static gtl::polygon_90_set_data<Coord> as_set(const std::vector<Rect>& rects) {
-    gtl::polygon_90_set_data<Coord> set;
-    for (const auto& r : rects) set.insert(gtl::rectangle_data<Coord>(r.x0, r.y0, r.x1, r.y1));
-    return set;
   }
 
   // a net's own metal must keep the spacing to itself and the width everywhere, as the deck
@@ -918,19 +937,16 @@ class Router {
       long long least = layer == kMetal1 ? p_.rules.metal1_area : p_.rules.metal2_area;
       if (least <= 0) continue;
       for (int round = 0; round < 16; ++round) {
-        std::vector<gtl::polygon_90_with_holes_data<Coord>> pieces;
-        as_set(drawn(net, layer)).get(pieces);
+        std::vector<geo::Region> pieces = geo::Merged(drawn(net, layer)).regions();
         bool small = false;
         for (const auto& piece : pieces) {
-          if ((long long)gtl::area(piece) >= least) continue;
+          if (piece.area >= least) continue;
           small = true;
           if (!lengthen(net, layer, piece, least)) {
             if (p_.costs.verbose) {
-              gtl::rectangle_data<Coord> box;
-              gtl::extents(box, piece);
               std::fprintf(stderr, "  %s: piece of %lld nm2 at %d %d %d %d on layer %d cannot grow\n",
-                           p_.nets[net].name.c_str(), (long long)gtl::area(piece), gtl::xl(box), gtl::yl(box),
-                           gtl::xh(box), gtl::yh(box), layer);
+                           p_.nets[net].name.c_str(), piece.area, piece.box.x0, piece.box.y0, piece.box.x1,
+                           piece.box.y1, layer);
             }
             return false;
           }
@@ -942,11 +958,9 @@ class Router {
     return true;
   }
 
-  bool lengthen(int net, int layer, const gtl::polygon_90_with_holes_data<Coord>& piece, long long least) {
+  bool lengthen(int net, int layer, const geo::Region& piece, long long least) {
     NetState& s = state_[net];
-    gtl::rectangle_data<Coord> box;
-    gtl::extents(box, piece);
-    Rect bounds(gtl::xl(box), gtl::yl(box), gtl::xh(box), gtl::yh(box));
+    const Rect& bounds = piece.box;
     std::vector<int> starts;
     for (const auto& [id, shape] : s.shapes) {
       if (layer_of(id) == layer && bounds.contains(square(id))) starts.push_back(id);
@@ -969,7 +983,7 @@ class Router {
           for (const auto& r : drawn(net, layer)) {
             if (geo::gap(r, bounds) == 0 && (r.overlaps(bounds) || bounds.contains(r))) trial.push_back(r);
           }
-          if ((long long)gtl::area(as_set(trial)) < least) continue;
+          if (geo::Merged(trial).area() < least) continue;
           // the run must not pass close to other pieces of its own net
           for (const auto& r : extra) {
             for (const auto& other : drawn(net, layer)) {
