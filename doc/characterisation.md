@@ -73,7 +73,7 @@ Setup, hold, pulse widths and the least period are found by a bracketed secant s
 
 Each search has a range. Setup runs from -1.0 to 0.9 ns and hold from -1.0 to 1.2 ns. Pulse widths run from 0.01 ns to 1.0 ns or the clock ramp plus 0.5 ns, whichever is longer, and the least period from 0.2 ns or 2.05 clock ramps to 2.5 ns or four clock ramps. The upper end of the width and period ranges is also the reference trial, so a wide pulse or long period reaches the rail at every clock slew. A search that passes at the least value of its range or fails at the greatest fails with that reason, also where it gets there on its last trial.
 
-Of the 88 searches of fp_cpsff_1 at tt and ss in the committed run, 61 ended before their sixth trial, on a bracket of 4 ps or less or on a figure near zero, and 5 more on their sixth trial with a bracket of 4 ps or less. 5 ended on the trial count with a bracket of 4 to 10 ps and 17 with a wider one, up to 256 ps. Most of the wide ones lie at the sharpest clock slew, which is the first row of each table and starts from no row before it, at the slowest data slew, or at the first pulse width and period points. Most of them are slopes, where the secant root stays close: at tt, setup with D rising at a 0.0186 ns clock and 1.263 ns data slew is written as 549.4 ps after a bracket of 205 ps, and the CLK to Q delay of that trial crosses its 10% limit near 533 ps.
+Of the 88 searches of fp_cpsff_1 at tt and ss in the committed run, 61 ended before their sixth trial, on a bracket of 4 ps or less or on a figure near zero, and 7 more on their sixth trial with a bracket of 4 ps or less. 5 ended on the trial count with a bracket of 4 to 10 ps and 15 with a wider one, up to 256 ps. Most of the wide ones lie at the sharpest clock slew, which is the first row of each table and starts from no row before it, at the slowest data slew, or at the first pulse width and period points. Most of them are slopes, where the secant root stays close: at tt, setup with D rising at a 0.0186 ns clock and 1.263 ns data slew is written as 549.4 ps after a bracket of 205 ps, and the CLK to Q delay of that trial crosses its 10% limit near 533 ps.
 
 ## Setup and hold
 
@@ -135,18 +135,18 @@ The energy bench reads about 10% more than the pin capacitance, because its sg13
 
 ## Cost
 
-The run that wrote the committed lib/ files characterised fp_cpsff_1 at tt and ss with 535 ngspice trials in 22 processes, 219.3 CPU-s of ngspice and 111 s on two cores (`make liberty` with JOBS=2 under `taskset -c 2,3`, while another job ran on two other cores). The plan's budget for this cell is 270 CPU-s, a ninth of 2,400 CPU-s. Runs of one set of trials on this machine have differed by up to 14% in CPU time (237.5 to 270.5 CPU-s for the 545 trials of an earlier version), and CI prints the figures of its own run in the characterisation stage.
+The run that wrote the committed lib/ files characterised fp_cpsff_1 at tt and ss with 534 ngspice trials in 22 processes. The same trials, run again by `make char` with JOBS=2 under `taskset -c 6,7` while other jobs ran on the other cores, took 194.1 CPU-s of ngspice and 103 s, and the Liberty written from their logs was the same. The plan's budget for this cell is 270 CPU-s, a ninth of 2,400 CPU-s. Runs of one set of trials on this machine have differed by up to 30% in CPU time (194.1 to 256.2 CPU-s for these 534 trials, the latter with six jobs at a time), and CI prints the figures of its own run in the characterisation stage.
 
 | job, both corners | runs | CPU-s |
 |---|---|---|
-| delay and output energy, 25 points | 50 | 30.2 |
-| hold, rise and fall | 198 | 82.4 |
-| setup, rise and fall | 161 | 48.8 |
-| minimum pulse width, high and low | 63 | 26.3 |
-| least period | 27 | 12.9 |
-| clock energy, data energy, leakage | 36 | 18.6 |
+| delay and output energy, 25 points | 50 | 23.7 |
+| hold, rise and fall | 197 | 64.9 |
+| setup, rise and fall | 161 | 47.0 |
+| minimum pulse width, high and low | 63 | 29.5 |
+| least period | 27 | 13.9 |
+| clock energy, data energy, leakage | 36 | 15.2 |
 
-The two hold criteria share one trial, so the pulsed hold rule costs a longer trial and no second search. The hold searches of both corners took 82 CPU-s. The design review estimated about 970 CPU-s for the rule over six pulsed cells at tt and ss, with separate trials for D equal to Q (Design review table, change A). Most hold searches spend all six trials, because Q either keeps its value or flips, so the search cannot interpolate and bisects.
+The two hold criteria share one trial, so the pulsed hold rule costs a longer trial and no second search. The hold searches of both corners took 65 CPU-s. The design review estimated about 970 CPU-s for the rule over six pulsed cells at tt and ss, with separate trials for D equal to Q (Design review table, change A). Most hold searches spend all six trials, because Q either keeps its value or flips, so the search cannot interpolate and bisects.
 
 ## Block clock slew
 
