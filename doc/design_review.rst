@@ -21,22 +21,22 @@ The design review was made before any design work. Its figures come from small n
      - A pulsed cell with a five-inverter chain at ss 125 C kept 4% capture margin at a 2.507 ns clock slew, and tt and ff -40 C did not capture at all at 1.263 ns, so the delay tables could not be measured.
      - high
      - The clock axis of a pulsed cell ends at its CLK max_transition, stated in its Liberty. The pulse and X rows run at a sharp edge and at 0.3 ns.
-     - The capture margin and X discharge rows of fp_cpsff_1 at 20 ps and 300 ps clock slew, run by signoff in CI. The characterisation test that the CLK index ends at max_transition does not exist yet (no Liberty is written).
+     - The capture margin and X discharge rows of fp_cpsff_1 at 20 ps and 300 ps clock slew, run by signoff in CI. The clock axis of each cell is an entry of char/library.toml, which is refused for a pulsed cell whose axis ends before 0.3 ns (char.description_refuses), and test_clock_index_ends_at_the_max_transition_of_the_description in tests/test_char.py holds the CLK index and max_transition of the written Liberty to that entry.
    * - 2
      - Views written over the committed files leave a rebuilt check with the same path on both sides, which cannot run.
      - high
      - Views are built under build/ and copied into the committed folders by ``make views``. signoff compares the two.
-     - The [[rebuilt]] entry for lef/, run in every CI run. Entries for Liberty, Verilog and datasheets come with those views, which do not exist yet.
+     - The [[rebuilt]] entries for lef/, lib/ and verilog/, run by signoff in every CI run. The entry for the datasheets waits for them (plan:rebuilt:views on signoff/pending).
    * - 3
      - Energy and D to Q figures exist only after a signoff run, so datasheets built by ``make`` had none.
      - medium
      - Bench figures are recorded in doc/reports/benches.csv by ``make record`` and datasheets read only committed inputs.
-     - No test yet: the record, its check and the datasheets are not built.
+     - No test yet: the record, its check and the datasheets are not built (plan:datasheets).
    * - 4
      - Nine cells at two corners with 7 by 7 tables and bisection searches needed about 14,000 ngspice runs, 51 to 68 minutes on two cores.
      - high
      - 5 by 5 delay tables, 3 by 3 and 2 by 2 constraints, secant searches of at most six trials, one process a worker, a 10 ps step, and a 20 minute budget measured on fp_cpsff_1 first.
-     - No test yet: characterisation is not built. The CI stage report prints the time of each stage that exists.
+     - The characterisation stage of CI prints the runs, processes, CPU-s and time of fpchar for each cell (535 trials and 96 s on two cores for fp_cpsff_1 in the last CI run before this table was brought up to date). The budget of nine cells cannot be measured until they are drawn, and finding 14 carries the CI budget as it now stands.
    * - 5
      - The signoff stage came to about 30 minutes on two cores against 25.
      - medium
@@ -51,7 +51,7 @@ The design review was made before any design work. Its figures come from small n
      - The hold of a pulsed cell is close to its pulse width, so CLK to Q less hold is negative, against a binding row of +10 ps.
      - high
      - The race margin is a stretch row. The block must meet hold after the flow's hold repair, with the hold buffers in front of pulsed endpoints counted.
-     - No test yet: the race benches and the block are not built. The stretch rows are printed as not measured.
+     - benches/race_cpsff_1.sp prints both race figures of fp_cpsff_1 at every corner and temperature in CI, and both stretch rows are listed on signoff/pending with their figures. signoff's arcs check runs the cell at the setup and hold of one grid point of each table and 30% short of them. The block, its hold repair and its count of hold buffers are not built yet (plan:block).
    * - 8
      - The lowest X level was 0.188 to 0.227 of VDD at sf against 0.113 at tt and ss, so a design sized at tt and ss fails at sf.
      - medium
@@ -100,6 +100,26 @@ The design review worked cases through this change with ngspice runs of the extr
      - The chain is sized again on the compacted cell in the same step as the compaction, and both fault patches are made again for the new netlist. If the stage-removal fault then escapes, the miss is listed on signoff/pending with its figures, and the design is not weakened to catch it.
      - The capture margin rows cpsff_1_capture_margin and cpsff_1_capture_margin_fall at tt, ss and sf in CI, on the cell drawn by the order search with XC4P sized again (0.40 to 0.45 um), and the faults check with both patches made again for that netlist. The ff -40 C row is not run, because the corners configuration (``make corners``) is not written yet.
 
+Findings on the plan for the remaining central cells
+----------------------------------------------------
+
+The plan for fp_cdmff_1, fp_detff_1, fp_detffg_1 and the block was read against what fp_cpsff_1 measured. Finding 14 concerns the budget of CI as a whole. Findings 15 to 18 concern the dual-edge cells and are entered here with the cells that they concern. The design review gives these findings no severity, and the severity below follows the scale of findings 1 to 9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 14
+     - The budget table of the plan added up to exactly 60 minutes with nothing spare. Unit tests and pytest took 301 s on two cores against 3 minutes, and the tests on each extracted cell had no row. From the figures of fp_cpsff_1, each further cell costs about 300 s on two cores (characterisation 92 s, arcs 60 s, benches 60 s, logic and drawn checks 60 s, and its own tests), so nine cells and the block came to about 60 minutes.
+     - high
+     - Each cell is held to about 4.5 minutes of CI on two cores, its race bench to 60 CPU-s a signoff run, and each kind of figure is compared with a second simulation once in the library, not once a cell. Each piece of work states a CI ceiling on two cores that follows from this (24 minutes after fp_cdmff_1, 41 after the block). Unit tests and pytest are held to 4 minutes together. The generator's column order search no longer places an order twice, its placer and router checks test only shapes within reach, the build compiles Boost.Polygon in one file at -O2 and the test drivers without optimisation, ctest starts the longest generator runs first, and pytest runs on JOBS workers.
+     - The stage times that ``make check`` prints. In the CI run of commit 9f8fbf8 on two cores (``taskset -c 2,3``, with other jobs on the other cores) the unit stage took 111 s and pytest 82 s, 193 s together against 301 s before and 240 s allowed, with every ctest and pytest case of before still in place. Characterisation took 123 s (534 ngspice runs), the tests on the extracted cell 208 s (29 runs), signoff 653 s (25 bench runs, the faults check 178 s of it), and the whole run 1,191 s. The race bench still costs about 60 CPU-s for each corner and temperature, about 385 CPU-s a signoff run, against its 60.
+
 Cases from a second reading of the specification
 -------------------------------------------------
 
@@ -118,12 +138,12 @@ Four cases were raised on a second reading of the specification and of the pulse
      - Hold taken only as a 10% growth of CLK to Q accepts data that overwrites Q after the pulse has closed. At ss 125 C the delay rule gave about 115 ps while Q kept the stored 0 only from about 145 ps. With D equal to Q at the edge there is no delay to measure.
      - high
      - A hold trial also fails when Q does not keep the value D had at the edge until X has restored, and the trials include D equal to Q at the edge. The worst criterion is written.
-     - No test yet: characterisation is not built. Listed on signoff/pending as plan:case:hold_overwrite.
+     - Each hold trial judges both criteria and the worse is written (doc/characterisation.md, Setup and hold). The unit test char.hold_worse_criterion takes the worse criterion in both orders, and test_constraint_matches_a_direct_sweep in tests/test_char.py compares one hold value with a sweep of its own.
    * - 2
      - Nothing bounds the clock period of a pulsed cell, and X may take 2.0 ns to restore. The case held in kind: with P1 at the restore limit, a 0 after a 1 was 12% late at a 0.8 ns period and lost at 0.5 ns at ss 125 C, although 1 GHz was still on time.
      - medium
      - The least clock period with alternating data is searched at each Liberty corner, a trial failing on a wrong value or a CLK to Q 10% over its long-period value, and written as min_period on CLK. block/sta.tcl reports the min period section and fails when it is empty.
-     - No test yet: characterisation and the block are not built. Listed as plan:case:min_period.
+     - min_period is written on CLK for fp_cpsff_1 at tt and ss, and test_min_period_lies_between_a_passing_and_a_failing_clock in tests/test_char.py runs a deck of its own 3% above and below it. The block's report of the min period section waits for the block (plan:case:min_period).
    * - 3
      - Completed capture was defined only for storing a 1, since X stays high when a 0 is stored, so a slow falling capture was never held to the margin.
      - medium
@@ -133,7 +153,7 @@ Four cases were raised on a second reading of the specification and of the pulse
      - A clock source with a 300 ps rise time is only 180 ps from 20% to 80%, while a Liberty max_transition of 0.3 ns allows a 500 ps ramp.
      - medium
      - clk_slew is the 20% to 80% time and benches ramp their clock over clk_slew/0.6. The CLK max_transition of every pulsed cell is exactly 0.3 ns.
-     - Each bench defines its clock ramp as clk_slew/0.6 in the deck. The project's own row cpsff_1_clock_edge measured that ramp and could not fail, so it is removed. The risk it was meant to cover, a characterisation deck that ramps over the index value instead of the slew over 0.6, belongs to the deck writer's unit test on a written deck, which is not built yet (plan:review:deck_ramp). The max_transition rule waits for the Liberty writer (plan:case:max_transition).
+     - Each bench defines its clock ramp as clk_slew/0.6 in the deck. The project's own row cpsff_1_clock_edge measured that ramp and could not fail, so it is removed. The risk it was meant to cover, a characterisation deck that ramps over the index value instead of the slew over 0.6, is held by the unit test char.ramps_follow_slew_rule, which evaluates the sources of every deck kind and fails when the width deck's ramp loses its 0.6 divisor, and by test_deck_ramps_have_the_slew_asked_for in tests/test_char.py, which measures the ramps in ngspice. The max_transition of fp_cpsff_1 is 0.3 ns at the end of its clock index. The same rule for the pulsed cells still to be drawn waits for them (plan:case:max_transition).
 
 Cases worked through the pulsed-cell rules
 ------------------------------------------
@@ -158,7 +178,7 @@ The four fixes above add four rules for pulsed cells. A is a hold criterion on t
      - After a 0 is stored, nodes Z and TAIL stay low. When D rises later in the cycle, N1 shares X with them. With D rising 0.4 to 1.8 ns after the edge at sf 125 C, while CLK was still high, X fell to 36 to 37% of VDD and S rose to 0.31 V (29% of VDD). With D rising 150 ps after the edge at ss 125 C, S rose to 0.416 V (38.5% of VDD). For a stored 0 the hold window ends when the pulse closes, because X never fell, so no trial and no row sees this. Q held in every run (tt at -40 and 27 C, ss at 125 C, sf at -40 and 125 C, ff at -40 C).
      - medium
      - Watch Q in every hold trial until the next storing edge. Let the pulse bench raise D in the high and in the low clock phase after a 0 is stored, and print the peak of S and whether Q held.
-     - No test yet.
+     - The pulse bench raises D in the high clock phase after a stored 0 and prints the peak of S (s_bump_pct). Raising it in the low phase and judging whether Q held are not built (plan:review:s_disturb).
    * - B
      - The pass rule of the search is not stated. With P1 1.8 um long at ss 125 C, the 0 that follows a 1 was stored correctly down to a 0.6 ns period, but its CLK to Q was 356 ps against 200 ps at an 8 ns period (224 ps at 0.8 ns). At 0.5 ns the 0 was lost. A stored-or-not rule would write min_period near 0.55 ns, where the Liberty delay is 78% optimistic.
      - medium
@@ -168,12 +188,12 @@ The four fixes above add four rules for pulsed cells. A is a hold criterion on t
      - OpenSTA 3.1.0 prints an empty min period section when no Liberty pin has min_period. With -violators it also prints nothing when the period is met. A report reader that fails only on VIOLATED rows therefore passes a block whose Liberty has lost min_period.
      - medium
      - block/sta.tcl runs ``report_check_types -min_period`` without -violators. The reader fails when the section has no row while a pulsed cell is in the netlist.
-     - No test yet.
+     - Not built: the block and block/sta.tcl do not exist yet (plan:case:min_period).
    * - B and D
      - fp_detffg_1 clocks its flip-flop with a ckff pulse made at each clock edge, yet the characterisation rules counted it among the dual-edge cells, whose clock axis runs to 1.263 ns. Neither the 0.3 ns max_transition nor min_period applied to it, and its gating row names no clock slew. Finding 1 of the design review shows pulse generators failing on slow edges.
      - medium
      - Name the pulsed cells, with fp_detffg_1 among them for max_transition and min_period. The gating bench counts errors at a sharp edge and at 0.3 ns in one figure.
-     - No test yet.
+     - Whether a cell is pulsed is the pulsed key of its entry in char/library.toml, and a pulsed entry whose clock axis ends before 0.3 ns is refused (char.description_refuses). fp_detffg_1 and its gating bench are not drawn yet (plan:review:detffg_pulsed).
    * - C
      - A missed capture does not print a negative margin. The falling capture needs Q high from the rising one, and the rising one needs Q low from the first edge, so one miss leaves a later crossing that cannot be measured. With N1 weakened, s_fall and q_fall failed and margin_pct printed "failed". With N2 weakened, q_rise failed and margin_pct printed -100 from a run with failed measures in use, which signoff voids. With the chain one pair shorter, tt, ss, sf and ff at -40 C and 0.3 ns printed "failed" (five failed measures each), while ss 125 C printed -154% and -893%. The planted fault's run therefore holds void points, and a crash is no catch.
      - high
@@ -193,7 +213,7 @@ The four fixes above add four rules for pulsed cells. A is a hold criterion on t
      - Nothing holds the block's clock slew at a pulsed CLK pin to 0.3 ns. signoff's 0.15 ns clock slew limit belongs to its block checks, and this library's configuration runs only the routed DRC and LVS on the block. block/sta.tcl checks setup, hold and, with B, the period. On the unsized schematic at ff -40 C, X reached 7.5% of VDD 121 ps after the edge at a 0.3 ns slew, but stayed above it through the half period at 0.45 ns.
      - medium
      - block/sta.tcl reports max slew at every corner with a propagated clock, and fails on any pulsed CLK pin over its max_transition. OpenSTA 3.1.0 flags such a pin with ``report_check_types -max_slew`` (0.40 ns against 0.30 ns on the Liberty file written for these runs). The rise transition of the kit's buffers is 1.54 times longer at ss than at tt, so a tree built to 0.15 ns at tt (about 0.23 ns at ss) passes.
-     - No test yet.
+     - Not built: the block does not exist yet (plan:review:block_clock_slew).
    * - D
      - D sets the ramp rule for benches only. If the characterisation decks ramp over the index value itself, the Liberty's 0.3 ns point is simulated at 0.18 ns. The falling CLK to Q of the unsized schematic at ss 125 C is 259 ps at 0.18 ns and 296 ps at 0.3 ns, 12.5% apart.
      - low
@@ -203,7 +223,7 @@ The four fixes above add four rules for pulsed cells. A is a hold criterion on t
      - At ss_150 the rows run at -40 and 125 C, so max_transition and min_period at 150 C have no row behind them. On the unsized schematic the margin at 150 C was within one point of that at 125 C. With P1 1.8 um long, X restore grew from 2.03 ns at 125 C to 2.15 ns at 150 C.
      - low
      - Search min_period for ss_150 at 150 C, the corner's own temperature, and run the pulse and keeper benches there under ``make corners``.
-     - No test yet.
+     - The ss_150 corner of char/library.toml is at 150 C, so its min_period would be searched there. ``make corners`` and its configuration are not written yet (plan:corners, plan:review:ss150_temperature).
 
 Case 1 held for the rules as then written. On the unsized schematic at ss 125 C with a sharp edge, Q was 1 and D was 0 at the edge. With D starting to rise 120 ps after the edge, Q fell at 208 ps (199 ps with settled data, 4% later) and returned to 1 at 295 ps. That is after the pulse closed at 180 ps and before X restored at 1,027 ps. The delay rule puts this hold near 115 ps, while Q keeps the 0 only from about 145 ps. At tt 27 C the two rules gave about 68 ps and 83 ps. With D and Q both 0 at the edge, D rising up to 76 ps after the edge was stored at tt, and there was no CLK to Q delay to judge. The case says that Q returns before the pulse closes, and that did not hold here, because Q returned after it. For this reason the window of change A must run until X has restored, not only until the pulse ends.
 

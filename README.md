@@ -38,6 +38,7 @@ The locked limits in signoff/*.limits.toml are copies of the project's specifica
 | folder | holds |
 |---|---|
 | cells/ | schematic netlists, one a cell |
+| char/ | the characteriser's description of the cells, corners and index points (library.toml) |
 | benches/ | ngspice benches that signoff runs over the corners (energy benches at tt only) |
 | src/ | rules header and its generator, geometry core, placer and its column order search, router, LEF writer, cell recipes, characteriser (char), Liberty and Verilog writers (liberty) |
 | tools/ | KLayout Python tools (kit measurement) |
