@@ -3,39 +3,14 @@
 #include <fstream>
 #include <set>
 
+#include "gds_records.h"
 #include "geometry.h"
 
 namespace geo {
 
 namespace {
 
-enum Record : std::uint16_t {
-  kHeader = 0x0002,
-  kBgnLib = 0x0102,
-  kLibName = 0x0206,
-  kUnits = 0x0305,
-  kEndLib = 0x0400,
-  kBgnStr = 0x0502,
-  kStrName = 0x0606,
-  kEndStr = 0x0700,
-  kBoundary = 0x0800,
-  kPath = 0x0900,
-  kSref = 0x0A00,
-  kText = 0x0C00,
-  kLayer = 0x0D02,
-  kDatatype = 0x0E02,
-  kWidth = 0x0F03,
-  kXy = 0x1003,
-  kEndEl = 0x1100,
-  kSname = 0x1206,
-  kTextType = 0x1602,
-  kPresentation = 0x1701,
-  kString = 0x1906,
-  kStrans = 0x1A01,
-  kMag = 0x1B05,
-  kAngle = 0x1C05,
-  kPathType = 0x2102,
-};
+using namespace gds;
 
 class Writer {
  public:
