@@ -6,6 +6,7 @@
 #include <map>
 #include <set>
 
+#include "antenna.h"
 #include "sg13g2_rules.h"
 #include "sg13g2_template.h"
 
@@ -285,6 +286,15 @@ Outcome build_one(const netlist::Subckt& circuit, const place::Placement& placem
   }
   for (const auto& r : geo::merge_to_rects(blocked)) macro.obstructions.push_back({"Metal1", r});
   for (const auto& r : geo::merge_to_rects(metal2)) macro.obstructions.push_back({"Metal2", r});
+
+  // antenna areas from the drawn shapes, once every net is joined
+  if (outcome.failures.empty()) {
+    try {
+      lef::add_antenna(macro, cell);
+    } catch (const lef::AntennaError& error) {
+      outcome.failures.push_back(error.what());
+    }
+  }
 
   outcome.ok = outcome.failures.empty();
   return outcome;

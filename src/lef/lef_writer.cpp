@@ -1,5 +1,6 @@
 #include "lef_writer.h"
 
+#include <algorithm>
 #include <fstream>
 #include <map>
 #include <sstream>
@@ -7,18 +8,29 @@
 
 namespace lef {
 
+namespace {
+
+// value / 10^places in decimal, with no trailing zeros
+std::string decimal(long long value, int places) {
+  long long scale = 1;
+  for (int k = 0; k < places; ++k) scale *= 10;
+  std::string text = std::to_string(value / scale);
+  std::string digits = std::to_string(value % scale);
+  digits = std::string(places - digits.size(), '0') + digits;
+  while (!digits.empty() && digits.back() == '0') digits.pop_back();
+  return digits.empty() ? text : text + "." + digits;
+}
+
+}  // namespace
+
 std::string microns(geo::Coord nm) {
-  std::string sign = nm < 0 ? "-" : "";
-  long long value = nm < 0 ? -(long long)nm : nm;
-  std::string text = sign + std::to_string(value / 1000);
-  long long fraction = value % 1000;
-  if (fraction != 0) {
-    std::string digits = std::to_string(fraction);
-    digits = std::string(3 - digits.size(), '0') + digits;
-    while (digits.back() == '0') digits.pop_back();
-    text += "." + digits;
-  }
-  return text;
+  long long value = nm;
+  return value < 0 ? "-" + decimal(-value, 3) : decimal(value, 3);
+}
+
+std::string square_microns(long long nm2) {
+  if (nm2 < 0) throw std::invalid_argument("negative area " + std::to_string(nm2) + " nm2");
+  return decimal((nm2 + 50) / 100, 4);  // half up
 }
 
 namespace {
@@ -35,6 +47,31 @@ void rects(std::ostringstream& out, const std::vector<Shape>& shapes, const std:
     for (const auto& r : by_layer[layer]) {
       out << indent << "  RECT " << microns(r.x0) << " " << microns(r.y0) << " " << microns(r.x1) << " "
           << microns(r.y1) << " ;\n";
+    }
+  }
+}
+
+// the kit's form: diffusion first, then the gate under its oxide model, a line per pin layer
+void antenna(std::ostringstream& out, const Macro& macro, const Pin& pin) {
+  if (pin.use == "SIGNAL" && pin.direction == "INPUT" && pin.gate_area <= 0) {
+    throw std::invalid_argument("input " + pin.name + " of " + macro.name + " has no antenna gate area");
+  }
+  if (pin.use == "SIGNAL" && pin.direction == "OUTPUT" && pin.diffusion_area <= 0) {
+    throw std::invalid_argument("output " + pin.name + " of " + macro.name + " has no antenna diffusion area");
+  }
+  std::vector<std::string> layers;
+  for (const auto& s : pin.shapes) {
+    if (std::find(layers.begin(), layers.end(), s.layer) == layers.end()) layers.push_back(s.layer);
+  }
+  if (pin.diffusion_area > 0) {
+    for (const auto& layer : layers) {
+      out << "    ANTENNADIFFAREA " << square_microns(pin.diffusion_area) << " LAYER " << layer << " ;\n";
+    }
+  }
+  if (pin.gate_area > 0) {
+    out << "    ANTENNAMODEL OXIDE1 ;\n";
+    for (const auto& layer : layers) {
+      out << "      ANTENNAGATEAREA " << square_microns(pin.gate_area) << " LAYER " << layer << " ;\n";
     }
   }
 }
@@ -61,6 +98,7 @@ std::string write(const Macro& macro) {
     out << "  PIN " << pin.name << "\n";
     out << "    DIRECTION " << pin.direction << " ;\n";
     out << "    USE " << pin.use << " ;\n";
+    antenna(out, macro, pin);
     if (pin.use == "POWER" || pin.use == "GROUND") out << "    SHAPE ABUTMENT ;\n";
     out << "    PORT\n";
     rects(out, pin.shapes, "      ");

@@ -16,6 +16,7 @@ lef::Macro sample() {
   m.width = 960;
   m.height = 3780;
   lef::Pin a{"A", "INPUT", "SIGNAL", {{"Metal1", Rect(250, 1500, 510, 2000)}}};
+  a.gate_area = 241800;
   lef::Pin vdd{"VDD", "INOUT", "POWER", {{"Metal1", Rect(0, 3560, 960, 4000)}}};
   m.pins = {a, vdd};
   m.obstructions = {{"Metal1", Rect(600, 500, 760, 3000)}, {"Metal2", Rect(300, 800, 700, 1000)}};
@@ -39,6 +40,8 @@ void text() {
       "  PIN A\n"
       "    DIRECTION INPUT ;\n"
       "    USE SIGNAL ;\n"
+      "    ANTENNAMODEL OXIDE1 ;\n"
+      "      ANTENNAGATEAREA 0.2418 LAYER Metal1 ;\n"
       "    PORT\n"
       "      LAYER Metal1 ;\n"
       "        RECT 0.25 1.5 0.51 2 ;\n"
@@ -86,6 +89,9 @@ void refuses() {
   lef::Macro o = sample();
   o.name.clear();
   CHECK_THROWS(std::invalid_argument, lef::write(o));
+  lef::Macro p = sample();
+  p.pins[0].gate_area = 0;
+  CHECK_THROWS(std::invalid_argument, lef::write(p));
   CHECK_THROWS(std::runtime_error, lef::write_file(sample(), "/no/such/folder/x.lef"));
 }
 

@@ -39,9 +39,9 @@ The locked limits in signoff/*.limits.toml are copies of the project's specifica
 |---|---|
 | cells/ | schematic netlists, one a cell |
 | benches/ | ngspice benches that signoff runs over the corners (energy benches at tt only) |
-| src/ | rules header and its generator, geometry core, placer and its column order search, router, LEF writer, cell recipes, characteriser (char), Liberty and Verilog writers (liberty) |
+| src/ | rules header and its generator, kit layer numbers, geometry core with its GDS writer and reader, placer and its column order search, router, LEF writer and its antenna areas, cell recipes, characteriser (char), Liberty and Verilog writers (liberty) |
 | tools/ | KLayout Python tools (kit measurement) |
 | signoff/ | configurations, locked limits, pending list |
 | lef/, lib/, verilog/ | committed views |
-| doc/ | library template, cell notes, review table |
+| doc/ | library template and antenna data, cell notes, review table |
 | tests/ | unit tests, cases/, fixtures/, faults/ |

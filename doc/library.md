@@ -46,3 +46,31 @@ The drawn cells are compared with the kit's flip-flops of the same row height. W
 | sg13g2_dfrbpq_1 (kit) | 12.96 | 48.99 | 32 | 1.86 |
 
 fp_cpsff_1 has no reset, while both kit cells have one, so they are not equal in function. sg13g2_dfrbp_1 is the cell that the energy bench compares against. The cells of the library with reset (fp_cpsffr_1, fp_detffr_1) are not drawn yet.
+
+## Antenna data
+
+The LEF of every drawn cell carries the antenna areas that OpenROAD's antenna check and repair read, in the form of the kit's LEF. A pin whose net reaches a transistor gate has an ANTENNAGATEAREA line under ANTENNAMODEL OXIDE1, and a pin whose net reaches drain or source diffusion has an ANTENNADIFFAREA line. Each is given once for every layer of the pin's shapes, in um2 rounded to four decimal places. cellgen computes both from the drawn shapes (src/lef/antenna.cpp), not from the schematic. It refuses a cell in which an input reaches no gate or an output reaches no diffusion, and the LEF writer refuses such a pin as well.
+
+The net of a pin starts at its label on Metal1 or Metal2 (8/25 or 10/25) and is followed through Metal1, Via1, Metal2, Cont and GatPoly. A cut joins the shapes that it overlaps by a positive area, and shapes on one layer join where they share an edge, not where they meet at a corner only. The net is not followed through diffusion, so it ends at the drains and sources that carry its contacts. The gate area is the area of the net's GatPoly over Activ, which is the channel area of the gates that it reaches. The diffusion area is the total area of the pieces of Activ outside GatPoly that carry at least one contact of the net, each piece counted whole and once. An uncontacted node inside a series stack is therefore not counted, and neither are the sources of the output transistors, whose contacts belong to the supplies.
+
+The same function is run on sg13g2_inv_1 and sg13g2_dfrbp_1 as read from the kit's GDS by src/geometry/gds_reader.cpp, and the tests lef.antenna_kit_inv_1 and lef.antenna_kit_dfrbp_1 compare the result with the kit's LEF, both read from $PDK_ROOT, and fail beyond 5%. Every value agrees to the four places that the kit gives. The output of sg13g2_inv_1 is its two drains, 0.34 um long (0.34 × (0.74 + 1.12) um2), which shows that the kit counts the drains and leaves out the sources on the supplies.
+
+| cell | pin | area | kit LEF (um2) | computed (um2) | difference |
+|---|---|---|---|---|---|
+| sg13g2_inv_1 | A | gate | 0.2418 | 0.2418 | 0 % |
+| sg13g2_inv_1 | Y | diffusion | 0.6324 | 0.6324 | 0 % |
+| sg13g2_dfrbp_1 | CLK | gate | 0.2418 | 0.2418 | 0 % |
+| sg13g2_dfrbp_1 | D | gate | 0.1092 | 0.1092 | 0 % |
+| sg13g2_dfrbp_1 | RESET_B | gate | 0.3276 | 0.3276 | 0 % |
+| sg13g2_dfrbp_1 | Q | diffusion | 0.6324 | 0.6324 | 0 % |
+| sg13g2_dfrbp_1 | Q_N | diffusion | 0.7161 | 0.7161 | 0 % |
+
+For fp_cpsff_1 the gate areas are counted by hand from cells/fp_cpsff_1.spice, where every channel is 130 nm long. D drives XN1, XI1N and XI1P, and CLK drives XC1N, XC1P and XN3. The diffusion of Q is the drain of XON, 0.34 um from its gate to the end of its Activ, and the drain that the two fingers of XOP share, 0.38 um between their gates. The test lef.antenna_fp_cpsff_1 checks these figures on the cell that cellgen.fp_cpsff_1 draws.
+
+| pin | area | hand count (um2) | LEF (um2) |
+|---|---|---|---|
+| D | gate | (0.74 + 0.42 + 0.30) × 0.13 = 0.1898 | 0.1898 |
+| CLK | gate | (0.15 + 0.30 + 0.55) × 0.13 = 0.13 | 0.13 |
+| Q | diffusion | 0.34 × 0.74 + 0.38 × 0.56 = 0.4644 | 0.4644 |
+
+The GDS reader takes flat cells of boundaries, paths and texts in 1 nm database units, which is how the kit's cells are drawn. It refuses a requested cell that places other cells, an element it does not read, a coordinate off the 5 nm grid and any stream that is cut short or malformed.
