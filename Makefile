@@ -146,6 +146,11 @@ cell-tests: $(PY) liberty
 	  tests/test_char.py tests/test_race.py
 	echo "ngspice runs in the cell tests: $$(cat build/ngspice_cell_tests.txt 2>/dev/null | wc -l)"
 
+# the Q transitions of every _1 cell against the kit's sg13g2_dfrbp_1 (doc/characterisation.md, Output drive)
+.PHONY: drive
+drive: liberty
+	python3 tools/drive.py $(LIBS)
+
 signoff: all
 	signoff run signoff/finch_pulse.toml
 	echo "ngspice bench runs in signoff: $$(find build/signoff/finch_pulse/spec -mindepth 2 -maxdepth 2 -type d | wc -l)"
@@ -161,6 +166,7 @@ check:
 	stage views $(MAKE) --no-print-directory cells
 	stage characterisation $(MAKE) --no-print-directory char
 	stage liberty $(MAKE) --no-print-directory liberty verilog
+	stage drive $(MAKE) --no-print-directory drive
 	stage cell-tests $(MAKE) --no-print-directory cell-tests
 	stage signoff $(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory pending

@@ -2,6 +2,7 @@ import logging
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -9,6 +10,10 @@ import pytest
 
 from test_benches import CASES, KIT, ROOT, BenchError, figure, kit, ngspice, number, run_deck
 from test_energy import QUIET, STANDIN_DFRBP, VDD, kit_cells, run_energy
+
+sys.path.insert(0, str(ROOT / "tools"))
+from liberty import (LibertyError, attribute, index, liberty_group, liberty_groups, library_group,
+                     lookup_table, numbers)
 
 CORNER = "tt_1p20V_27C"
 EXTRACTED = ROOT / "build" / "extracted" / "fp_cpsff_1.spice"
@@ -46,83 +51,12 @@ def extracted():
 
 # liberty reading
 
-def liberty_groups(text, head):
-    bodies = []
-    for match in re.finditer(rf"(?<!\w)(?:{head})\s*\{{", text):
-        depth = 1
-        for position in range(match.end(), len(text)):
-            if text[position] == "{":
-                depth += 1
-            elif text[position] == "}":
-                depth -= 1
-                if depth == 0:
-                    bodies.append(text[match.end():position])
-                    break
-        else:
-            raise BenchError(f"group {match.group(0)!r} is not closed")
-    return bodies
-
-
-def liberty_group(text, head):
-    bodies = liberty_groups(text, head)
-    if len(bodies) != 1:
-        raise BenchError(f"group {head!r} found {len(bodies)} times")
-    return bodies[0]
-
-
-def top_level(body):
-    kept, depth = [], 0
-    for character in body:
-        if character == "{":
-            depth += 1
-        elif character == "}":
-            depth -= 1
-        elif depth == 0:
-            kept.append(character)
-    return "".join(kept)
-
-
-def attribute(body, name):
-    found = re.findall(rf"(?<!\w){name}\s*:\s*([^;]+);", top_level(body))
-    if len(found) != 1:
-        raise BenchError(f"{name} found {len(found)} times")
-    return found[0].strip().strip('"')
-
-
-def numbers(text, where):
-    try:
-        return [float(field) for field in text.split(",")]
-    except ValueError:
-        raise BenchError(f"{where}: not a list of numbers: {text!r}") from None
-
-
-def index(body, name):
-    found = re.findall(rf"(?<!\w){name}\s*\(\s*\"([^\"]*)\"\s*\)\s*;", top_level(body))
-    if len(found) > 1:
-        raise BenchError(f"{name} found {len(found)} times")
-    return numbers(found[0], name) if found else None
-
-
-def table(body):
-    found = re.findall(r"(?<!\w)values\s*\((.*?)\)\s*;", body, re.S)
-    if len(found) != 1:
-        raise BenchError(f"values found {len(found)} times")
-    rows = re.findall(r"\"([^\"]*)\"", found[0])
-    if not rows or re.sub(r"\"[^\"]*\"|[\s,\\]", "", found[0]):
-        raise BenchError(f"unreadable values: {found[0]!r}")
-    return [numbers(row, "values") for row in rows]
-
-
 def liberty_text():
     return built(LIBERTY, "run the characterisation and write the Liberty (make char liberty)").read_text()
 
 
 def library_and_cell(text):
-    library = liberty_group(text, r"library\s*\([^)]*\)")
-    if attribute(library, "time_unit") != "1ns":
-        raise BenchError("the Liberty's time unit is not 1ns")
-    if not re.search(r"capacitive_load_unit\s*\(\s*1\s*,\s*pf\s*\)\s*;", top_level(library)):
-        raise BenchError("the Liberty's capacitance unit is not 1 pF")
+    library = library_group(text)
     return library, liberty_group(library, r"cell\s*\(\s*fp_cpsff_1\s*\)")
 
 
@@ -137,19 +71,9 @@ def constraint(text, timing_type, edge, data_slew, clock_slew):
     timing = timings[0]
     if attribute(timing, "related_pin") != "CLK":
         raise BenchError(f"{timing_type} is not related to CLK")
-    heads = re.findall(rf"(?<!\w){edge}_constraint\s*\(\s*(\w+)\s*\)", top_level(timing))
-    if len(heads) != 1:
-        raise BenchError(f"{edge}_constraint found {len(heads)} times in {timing_type}")
-    body = liberty_group(timing, rf"{edge}_constraint\s*\(\s*{heads[0]}\s*\)")
-    template = liberty_group(library, rf"lu_table_template\s*\(\s*{heads[0]}\s*\)")
-    if (attribute(template, "variable_1"), attribute(template, "variable_2")) != (
-            "constrained_pin_transition", "related_pin_transition"):
-        raise BenchError(f"template {heads[0]} does not index data slew, then clock slew")
-    data = index(body, "index_1") or index(template, "index_1")
-    clock = index(body, "index_2") or index(template, "index_2")
-    rows = table(body)
-    if not data or not clock or len(rows) != len(data) or any(len(row) != len(clock) for row in rows):
-        raise BenchError(f"{timing_type} {edge} table does not fit its indexes")
+    variables, data, clock, rows = lookup_table(library, timing, f"{edge}_constraint")
+    if variables != ("constrained_pin_transition", "related_pin_transition"):
+        raise BenchError(f"{timing_type} {edge} does not index data slew, then clock slew")
     row = [k for k, value in enumerate(data) if abs(value - data_slew * 1e9) < 1e-6]
     column = [k for k, value in enumerate(clock) if abs(value - clock_slew * 1e9) < 1e-6]
     if len(row) != 1 or len(column) != 1:
@@ -211,7 +135,7 @@ def test_liberty_reader_refuses(change, data_slew, edge):
     if change:
         assert text.count(change[0]) >= 1
         text = text.replace(*change)
-    with pytest.raises(BenchError):
+    with pytest.raises((BenchError, LibertyError)):
         constraint(text, "setup_rising", edge, data_slew, 0.1e-9)
 
 
@@ -461,3 +385,121 @@ def test_clock_index_ends_at_the_max_transition_of_the_description():
     transition = float(attribute(liberty_group(cell, r"pin\s*\(\s*CLK\s*\)"), "max_transition"))
     assert clock_index == pytest.approx(entry["clock_slews"])
     assert transition == pytest.approx(clock_index[-1]) == pytest.approx(0.3)
+
+
+# the drive check against the cell with its output nMOS at half width
+
+DESCRIPTION = ROOT / "char" / "library.toml"
+DRIVE = ROOT / "tools" / "drive.py"
+
+
+def half_output_nmos(text):
+    """The extracted netlist with XON, the nMOS that pulls Q low, at half its width."""
+    # extraction renames the devices and may write drain and source either way round, so XON is
+    # the one nMOS with gate sb between Q and VSS
+    lines = text.split("\n")
+    found = []
+    for k, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) > 5 and fields[0][0].upper() == "X" and fields[5].endswith("nmos") \
+                and fields[2].lower() == "sb" and {fields[1].lower(), fields[3].lower()} == {"q", "vss"}:
+            found.append(k)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} nMOS devices with gate sb between Q and VSS")
+    widths = re.findall(r"(?<=\sw=)(\S+)", lines[found[0]])
+    if len(widths) != 1:
+        raise BenchError(f"no single width on {lines[found[0]]!r}")
+
+    # the drain and source figures stay as extracted, far below the 0.3 pF load
+    lines[found[0]] = re.sub(r"(?<=\sw=)\S+", f"{number(widths[0]) / 2 * 1e6:g}u", lines[found[0]])
+    return "\n".join(lines)
+
+
+def delay_transitions(log_text):
+    """Q rise and fall transitions in ns at each clock slew (ns) and load (pF) of a delay log."""
+    points = {}
+    chunks = re.split(r"^fp_mark \d+$", log_text, flags=re.M)[1:]
+
+    # the last mark closes the log
+    if chunks and "alterparam" not in chunks[-1] and "q20_rise" not in chunks[-1]:
+        chunks.pop()
+    for chunk in chunks:
+        params = {name: [float(value) for value in re.findall(rf"alterparam {name}=(\S+)", chunk)]
+                  for name in ("cslew", "load")}
+        if any(len(values) != 1 for values in params.values()):
+            raise BenchError(f"a delay run without a single clock slew and load: {params}")
+        key = (round(params["cslew"][0] * 1e9, 6), round(params["load"][0] * 1e12, 6))
+        if key in points:
+            raise BenchError(f"clock slew {key[0]} ns and load {key[1]} pF run twice")
+        points[key] = {"rise": (figure(chunk, "q80_rise") - figure(chunk, "q20_rise")) * 1e9,
+                       "fall": (figure(chunk, "q20_fall") - figure(chunk, "q80_fall")) * 1e9}
+    return points
+
+
+def with_transitions(text, points):
+    """The library text with the Q transition tables of fp_cpsff_1 replaced by the measured points."""
+    library, cell = library_and_cell(text)
+    timing = liberty_group(liberty_group(cell, r"pin\s*\(\s*Q\s*\)"), r"timing\s*\(\s*\)")
+    for edge in ("rise", "fall"):
+        variables, slews, loads, _ = lookup_table(library, timing, f"{edge}_transition")
+        if variables != ("input_net_transition", "total_output_net_capacitance"):
+            raise BenchError(f"{edge}_transition does not index clock slew, then load")
+        if set(points) != {(round(slew, 6), round(load, 6)) for slew in slews for load in loads}:
+            raise BenchError(f"the measured points are not the grid of {edge}_transition")
+        rows = ", \\\n".join('            "' + ", ".join(f"{points[round(slew, 6), round(load, 6)][edge]:.6g}"
+                                                          for load in loads) + '"' for slew in slews)
+        pattern = rf"({edge}_transition\s*\(\s*\w+\s*\)\s*\{{\s*values\s*\().*?\)\s*;"
+        text, count = re.subn(pattern, lambda match: f"{match.group(1)} \\\n{rows} \\\n          );", text,
+                              flags=re.S)
+        if count != 1:
+            raise BenchError(f"{edge}_transition found {count} times")
+    return text
+
+
+def half_width_check(folder, corner):
+    """Characterises the delay of the half-width cell at one corner and runs the drive check on it."""
+    with open(DESCRIPTION, "rb") as handle:
+        corner_folder = tomllib.load(handle)["corner"][corner]["folder"]
+    netlist = folder / "fp_cpsff_1_half_on.spice"
+    netlist.write_text(half_output_nmos(extracted().read_text()))
+    result = subprocess.run([str(fpchar()), "fp_cpsff_1", "--netlist", str(netlist), "--description", str(DESCRIPTION),
+                             "--corners", corner, "--only", "delay", "--out", str(folder / "char")],
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    counted = re.search(rf"^{corner} delay: (\d+) runs", result.stdout, re.M)
+    if not counted:
+        raise BenchError(f"fpchar printed no count of delay runs: {result.stdout}")
+    runs = int(counted.group(1))
+    tally = os.environ.get("FP_NGSPICE_TALLY")
+    if tally:
+        with open(tally, "a") as handle:
+            handle.write(f"{folder}\n" * runs)
+    log.info("%s", result.stdout.strip())
+
+    points = delay_transitions((folder / "char" / corner_folder / "fp_cpsff_1" / "delay.log").read_text())
+    committed = ROOT / "lib" / corner_folder / f"finch_pulse_{corner_folder}.lib"
+    liberty = folder / committed.name
+    liberty.write_text(with_transitions(committed.read_text(), points))
+    return subprocess.run([sys.executable, str(DRIVE), str(liberty)], capture_output=True, text=True, timeout=120)
+
+
+def test_transitions_read_from_the_delay_log_give_back_the_written_tables():
+    text = liberty_text()
+    points = delay_transitions(built(CHARACTERISED / "delay.log", "run the characterisation (make char)").read_text())
+    assert re.sub(r"\s+", "", with_transitions(text, points)) == re.sub(r"\s+", "", text)
+
+
+def test_drive_check_fails_the_cell_with_its_output_nmos_at_half_width(tmp_path):
+    result = half_width_check(tmp_path, "tt")
+    log.info("%s", result.stdout)
+    rows = {line.split()[3]: line.split() for line in result.stdout.splitlines() if line.startswith("fp_cpsff_1 ")}
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert rows["fall"][-1] == "FAIL" and float(rows["fall"][-2]) > 1.5, result.stdout
+    assert rows["rise"][-1] == "pass", result.stdout
+
+
+if __name__ == "__main__":
+    import tempfile
+    logging.basicConfig(level=logging.INFO, format="%(message)s")
+    with tempfile.TemporaryDirectory() as scratch:
+        print(half_width_check(Path(scratch), sys.argv[1]).stdout, end="")
