@@ -22,8 +22,9 @@ Everything not built yet is a row of signoff/pending.
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, which are committed |
 | `make sweep` | draws fp_cpsff_1 at every XC4P length from 0.35 to 1.00 um and fails if one does not route (not part of `make check`) |
 | `make fresh` | the same as `make cells` from an empty generator build folder, which the planted layout faults use in their copies of the project |
+| `make drive` | holds the Q transitions of every _1 cell at 0.3 pF to 1.2 times those of the kit's sg13g2_dfrbp_1 (doc/characterisation.md, Output drive) |
 | `make fresh-lib` | writes the Liberty again from the characterisation logs with a freshly built writer, for the planted Liberty fault |
-| `make check` | the test command: unit tests (ctest, pytest), `make`, the tests on the extracted cell and its Liberty (`make cell-tests`), `signoff run signoff/finch_pulse.toml`, and the pending list; each stage prints its time |
+| `make check` | the test command: unit tests (ctest, pytest), `make`, the output drive check (`make drive`), the tests on the extracted cell and its Liberty (`make cell-tests`), `signoff run signoff/finch_pulse.toml`, and the pending list; each stage prints its time |
 
 `make cells` needs cmake, a C++17 compiler, Boost and the kit under `$PDK_ROOT/ihp-sg13g2`, and `make` also ngspice and `signoff`, whose `signoff extract` writes the netlist that is characterised. `make check` also needs Python 3 with venv (it installs pytest, gdstk and klayout into build/venv), ngspice, and `signoff`.
 
@@ -40,7 +41,7 @@ The locked limits in signoff/*.limits.toml are copies of the project's specifica
 | cells/ | schematic netlists, one a cell |
 | benches/ | ngspice benches that signoff runs over the corners (energy benches at tt only) |
 | src/ | rules header and its generator, geometry core, placer and its column order search, router, LEF writer, cell recipes, characteriser (char), Liberty and Verilog writers (liberty) |
-| tools/ | KLayout Python tools (kit measurement) |
+| tools/ | Python tools: kit measurement (KLayout), the output drive check and its Liberty reader |
 | signoff/ | configurations, locked limits, pending list |
 | lef/, lib/, verilog/ | committed views |
 | doc/ | library template, cell notes, review table |

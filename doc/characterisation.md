@@ -8,6 +8,7 @@ Each drawn cell is characterised by the project's own driver, fpchar (src/char),
 | `make liberty` | writes build/lib/tt_1p20V_27C and build/lib/ss_1p08V_125C from the logs |
 | `make verilog` | writes build/verilog/CELL.v from the tt library |
 | `make lib-only` | writes the libraries again from the logs already in build/char, with no simulation |
+| `make drive` | holds the output drive of every _1 cell in the libraries to the kit's sg13g2_dfrbp_1 |
 
 ## Cell description
 
@@ -117,6 +118,34 @@ The process, VDD and temperature of the library, its operating conditions and th
 ## Verilog model
 
 The model is a rising-edge flip-flop with no reset that starts unknown. Its specify block gives the CLK to Q path delays at a 0.05 ns clock slew and a 0.01 pF load, the greatest setup, hold and pulse width values of the tables, and min_period, all from the tt library. The notifier drives nothing, so a timing-check violation in a logic simulation does not force the state to X. iverilog reads the model with -gspecify. Yosys reads it without -specify, and with -specify it refuses $setuphold with a notifier, $width and $period.
+
+## Output drive
+
+A cell whose name ends in _1 must drive Q nearly as strongly as the kit's sg13g2_dfrbp_1. The check, tools/drive.py, holds the Q rise and fall transitions of every such cell at 0.3 pF to at most 1.2 times those of sg13g2_dfrbp_1. `make drive` runs it on build/lib at tt and ss once the Liberty is written, and it is the drive stage of `make check`.
+
+Each clocked arc on Q (rising_edge or falling_edge) and each edge is judged on its own. The rise_transition and fall_transition tables are read at 0.3 pF, which is the last load point of the project's tables, and a table whose load axis has no 0.3 pF point is interpolated along it. At each point of the cell's own clock slew index, the kit table is interpolated along its clock slew axis, so that both figures belong to the same clock slew. The worst ratio over these points is reported and held to the limit. Which axis is the clock slew and which the load is taken from variable_1 and variable_2 of each table's template.
+
+The kit library is the one in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib nearest to the cell library in nom_process, nom_voltage and nom_temperature. Each difference is counted in steps of 1 of process, 10 mV and 5 C, and the steps are summed. The nearest kit library must lie within one step, and no other may be as near. tt (1.2 V, 27 C) is therefore compared with sg13g2_stdcell_typ_1p20V_25C and ss (1.08 V, 125 C) with sg13g2_stdcell_slow_1p08V_125C, while a corner such as ss_1p08V_150C, 25 C from the nearest kit library, fails.
+
+The check fails on a file that cannot be read, a missing cell, pin, arc or table, an unparsed value, a point off a table's axes, a library with no _1 cell, and a corner with no kit library. It prints the kit library chosen for each library, then one row for each cell, library, arc and edge with the clock slew of the worst point, both transitions in ns, the ratio and the result, and exits non-zero on any failure. tests/test_drive.py runs it on made-up libraries in tests/cases/drive and on the committed lib/ files.
+
+The figures of fp_cpsff_1 are from `python3 tools/drive.py` on the lib/ files of commit 2e17bd1.
+
+| corner | edge | clock slew (ns) | fp_cpsff_1 (ns) | sg13g2_dfrbp_1 (ns) | ratio |
+|---|---|---|---|---|---|
+| tt | rise | 0.05 | 1.190 | 1.215 | 0.980 |
+| tt | fall | 0.1 | 0.905 | 0.907 | 0.997 |
+| ss | rise | 0.0186 | 1.848 | 1.874 | 0.986 |
+| ss | fall | 0.0186 | 1.497 | 1.499 | 0.999 |
+
+Both edges lie within 2.1% of the kit's, so the 1.2 limit leaves about 20% for the cell to lose before it fails. tests/test_char.py shows that the check catches the output nMOS (XON) at half its width. It copies build/extracted/fp_cpsff_1.spice, in which XON is the one nMOS whose gate is sb and whose other two terminals are Q and VSS, and halves its width. It then characterises the copy with `fpchar fp_cpsff_1 --netlist COPY --description char/library.toml --corners tt --only delay`, writes the Q transitions of the delay log into a copy of the committed tt library and requires the check to fail. This costs 25 ngspice runs and 11 to 16 CPU-s in the cell tests, depending on the load of the machine. The same steps run at any corner with `python tests/test_char.py CORNER` (the venv's Python, with FP_BUILD_DIR set), and the figures below are from that command at tt and ss at commit 2e17bd1.
+
+| XON at half width | edge | clock slew (ns) | fp_cpsff_1 (ns) | sg13g2_dfrbp_1 (ns) | ratio | result |
+|---|---|---|---|---|---|---|
+| tt | rise | 0.05 | 1.189 | 1.215 | 0.979 | pass |
+| tt | fall | 0.05 | 1.876 | 0.907 | 2.069 | fail |
+| ss | rise | 0.0186 | 1.846 | 1.874 | 0.985 | pass |
+| ss | fall | 0.0186 | 3.159 | 1.499 | 2.107 | fail |
 
 ## Checks against second simulations
 
