@@ -8,7 +8,8 @@ PYTHON_EXE ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 PY_READY := $(VENV)/ready
-JOBS ?= 2
+# one job a core; CI figures are taken on two (taskset -c 0,1)
+JOBS ?= $(shell nproc)
 
 DRAWN := fp_cpsff_1
 KIT_JSON := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json

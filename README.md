@@ -26,7 +26,7 @@ Everything not built yet is a row of signoff/pending.
 | `make fresh-lib` | writes the Liberty again from the characterisation logs with a freshly built writer, for the planted Liberty fault |
 | `make check` | the test command: unit tests (ctest, pytest), `make`, the output drive check (`make drive`), the tests on the extracted cell and its Liberty (`make cell-tests`), `signoff run signoff/finch_pulse.toml`, and the pending list; each stage prints its time |
 
-`make cells` needs cmake, a C++17 compiler, Boost and the kit under `$PDK_ROOT/ihp-sg13g2`, and `make` also ngspice and `signoff`, whose `signoff extract` writes the netlist that is characterised. `make check` also needs Python 3 with venv and pip (its pip installs pytest, pytest-xdist, gdstk and klayout into build/venv), ngspice, and `signoff`. The pytest stage runs on as many workers as the build has jobs (`JOBS`, 2 by default).
+`make cells` needs cmake, a C++17 compiler, Boost and the kit under `$PDK_ROOT/ihp-sg13g2`, and `make` also ngspice and `signoff`, whose `signoff extract` writes the netlist that is characterised. `make check` also needs Python 3 with venv and pip (its pip installs pytest, pytest-xdist, gdstk and klayout into build/venv), ngspice, and `signoff`. The build, ctest, fpchar and the pytest stage run as many jobs at a time as the machine has cores (`JOBS`, from `nproc`, which follows `taskset`).
 
 ## Sign-off
 

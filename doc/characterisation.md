@@ -62,7 +62,7 @@ A minimum pulse width shorter than the clock ramp is applied as a triangle whose
 
 ## Runs
 
-A job is one table, or the delay and energy grid of one corner. Each job has its own deck and one ngspice process, which runs every trial of the job with `alterparam` and `reset`, one thread a process. Two jobs run at a time (`-j`, JOBS in the Makefile). Search trials run with a largest time step of 10 ps. The error of that step is held under 1 ps by one comparison at a 1 ps step in tests/test_char.py. Delay points take 200 ps of step for each pF of load, from 10 ps up to at most 25 ps, because the output edges at large loads are slow. At ss, 25 ps against 10 ps moved the delays at 0.3 pF by 0.4 ps, their slew by 0.1 ps and the output energy by 0.03%, and at 0.12 pF with a 0.3 ns clock the delay by 0.6 ps and the slew by 0.1 ps.
+A job is one table, or the delay and energy grid of one corner. Each job has its own deck and one ngspice process, which runs every trial of the job with `alterparam` and `reset`, one thread a process. As many jobs run at a time as the machine has cores (`-j`, JOBS in the Makefile). The results do not depend on the number of jobs, because each job runs its trials in a fixed order and the slow corner starts only when the typical one has finished. Search trials run with a largest time step of 10 ps. The error of that step is held under 1 ps by one comparison at a 1 ps step in tests/test_char.py. Delay points take 200 ps of step for each pF of load, from 10 ps up to at most 25 ps, because the output edges at large loads are slow. At ss, 25 ps against 10 ps moved the delays at 0.3 pF by 0.4 ps, their slew by 0.1 ps and the output energy by 0.03%, and at 0.12 pF with a 0.3 ns clock the delay by 0.6 ps and the slew by 0.1 ps.
 
 Every deck is valid at every index point. The time points of each source strictly increase at every clock and data slew up to 1.263 ns and at every value that a search can try, because a phase that would not hold both of its ramps is stretched, and the hold deck's second edge waits until the low phase has room for both clock ramps. A stretch is exactly zero at the slews where the ramps already fit, so those trials are unchanged. fpchar evaluates the sources of each trial with the trial's parameters before it runs it, and refuses the trial where a time point does not follow the one before. Without this, ngspice warns about non-increasing PWL time points and simulates another waveform than the deck describes, which happened to 43 hold trials at the 0.3 ns clock slew before the decks were changed. The unit test char.sources_increase evaluates every deck kind at every slew of the kit's index up to 1.263 ns and at 41 values across each search range, for a pulsed and a master-slave cell at tt and ss, and char.sources_catch_overlap shows that the hold deck as it was fails that check at 0.3 ns.
 
