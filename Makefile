@@ -149,7 +149,7 @@ pytest: $(PY_READY) generator tools
 cell-tests: $(PY_READY) liberty
 	rm -f build/ngspice_cell_tests.txt
 	FP_BUILD_DIR=$(CMAKE_DIR) FP_NGSPICE_TALLY=$(CURDIR)/build/ngspice_cell_tests.txt $(PY) -m pytest -q \
-	  tests/test_char.py tests/test_race.py
+	  -n $(JOBS) --dist loadgroup tests/test_char.py tests/test_race.py
 	echo "ngspice runs in the cell tests: $$(cat build/ngspice_cell_tests.txt 2>/dev/null | wc -l)"
 
 # the Q transitions of every _1 cell against the kit's sg13g2_dfrbp_1 (doc/characterisation.md, Output drive)

@@ -324,6 +324,7 @@ def energy_bench(tmp_path_factory):
     return run_energy(folder, extracted(), includes, True, {**QUIET, "kl": "20u", "kh": "30u"})
 
 
+@pytest.mark.slow
 def test_clock_pin_capacitance_matches_the_clock_share_of_the_energy_bench(energy_bench):
     _, cell = library_and_cell(liberty_text())
     pin = liberty_group(cell, r"pin\s*\(\s*CLK\s*\)")
@@ -489,6 +490,7 @@ def test_transitions_read_from_the_delay_log_give_back_the_written_tables():
     assert re.sub(r"\s+", "", with_transitions(text, points)) == re.sub(r"\s+", "", text)
 
 
+@pytest.mark.slow
 def test_drive_check_fails_the_cell_with_its_output_nmos_at_half_width(tmp_path):
     result = half_width_check(tmp_path, "tt")
     log.info("%s", result.stdout)
