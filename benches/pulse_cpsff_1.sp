@@ -48,7 +48,6 @@ bqfall qfall 0 v = time < watch3 ? v(VDD) : time < edge3+late ? v(Q) : 0
 .meas tran q_after_rise find v(Q) at={watch3}
 .meas tran q_after_fall find v(Q) at={tstop-10p}
 
-.meas tran s_bump_pct param='s_bump/vdd*100'
 .meas tran x_bottom_pct param='x_bottom/vdd*100'
 .meas tran pw_ps param='(clkdb_rise-clk_rise)*1e12'
 .meas tran pw_fall_ps param='(clkdb_fall-clk_fall)*1e12'
@@ -56,9 +55,17 @@ bqfall qfall 0 v = time < watch3 ? v(VDD) : time < edge3+late ? v(Q) : 0
 .meas tran t_fall_ps param='(max(s_fall, q_fall)-clk_fall)*1e12'
 .meas tran captured_rise param='(q_before_rise < vdd/2) * (q_after_rise > vdd/2)'
 .meas tran captured_fall param='(q_after_rise > vdd/2) * (q_after_fall < vdd/2)'
-.meas tran margin_rise_pct param='(pw_ps-t_rise_ps)/pw_ps*100'
-.meas tran margin_fall_pct param='(pw_fall_ps-t_fall_ps)/pw_fall_ps*100'
-.meas tran margin_pct param='captured_rise*captured_fall > 0.5 ? min(margin_rise_pct, margin_fall_pct) : -100'
+.meas tran s_bump_pct param='captured_rise*captured_fall > 0.5 ? s_bump/vdd*100 : 100'
+
+* a margin counts only where both captures happened and the rising one pulled X below half
+* the supply, where CLKDB fell between the CLK edges and where each watched node crossed
+* after CLK, so that it can neither pass by accident nor exceed 100%
+.meas tran x_fell param='x_bottom < vdd/2'
+.meas tran valid_rise param='captured_rise*captured_fall*x_fell*(clkdb_rise > clk_rise)*(clkdb_rise < edge2+late-ramp/2)*(min(sb_rise, q_rise) > clk_rise)'
+.meas tran valid_fall param='captured_rise*captured_fall*x_fell*(clkdb_fall > clk_fall)*(clkdb_fall < edge3+late-ramp/2)*(min(s_fall, q_fall) > clk_fall)'
+.meas tran margin_rise_pct param='valid_rise > 0.5 ? (pw_ps-t_rise_ps)/pw_ps*100 : -100'
+.meas tran margin_fall_pct param='valid_fall > 0.5 ? (pw_fall_ps-t_fall_ps)/pw_fall_ps*100 : -100'
+.meas tran margin_pct param='min(margin_rise_pct, margin_fall_pct)'
 
 .control
 set wr_singlescale
