@@ -176,12 +176,12 @@ Every figure is negative, so both stretch rows of the specification are missed a
 
 ## Planted faults
 
-All three faults are [[fault]] entries of signoff/finch_pulse.toml, and the faults check applies each patch to a copy of the project. For the first two it rebuilds the generator and the cell from scratch (`make fresh`), extracts the cell and runs the named row at tt, ss and sf, and their figures are from the signoff run named above. For the third it builds the Liberty writer from scratch and writes both libraries again from the characterisation logs (`make fresh-lib`), with the result from `signoff run signoff/finch_pulse.toml --only liberty,faults` on the commit that adds the characteriser.
+All three faults are [[fault]] entries of signoff/finch_pulse.toml, and the faults check applies each patch to a copy of the project. For the first two it rebuilds the generator and the cell from scratch (`make fresh`), extracts the cell and runs the named row at tt, ss and sf, and their figures are from the signoff run named above. The later figures of wide_p1 are from `signoff run signoff/finch_pulse.toml --only spec,faults` on the commit that adds the preconditions of the pulse and keeper benches. For the third it builds the Liberty writer from scratch and writes both libraries again from the characterisation logs (`make fresh-lib`), with the result from `signoff run signoff/finch_pulse.toml --only liberty,faults` on the commit that adds the characteriser.
 
 | fault | patch | row | result |
 |---|---|---|---|
 | stage_removed | tests/faults/stage_removed.patch: XC3 and XC4 removed from the schematic, XC5 driven from CLKD2, and the recipe given the drawn column order less those two columns | cpsff_1_capture_margin | fails at all 12 points, from -181.2% (sf, -40 C, 20 ps) to -57.9% (ss, 125 C, 0.3 ns); the pulse at ss 125 C is 197 ps at 20 ps and 307 ps at 0.3 ns, against captures of 372 ps and 486 ps |
-| wide_p1 | tests/faults/wide_p1.patch: XP1 0.60 um wide in two fingers of 0.30 um | cpsff_1_x_discharge | fails at all 6 points, from 19.1% to 36.7% of VDD (sf, -40 C) |
+| wide_p1 | tests/faults/wide_p1.patch: XP1 0.60 um wide in two fingers of 0.30 um | cpsff_1_x_discharge | fails at all 6 points, from 19.1% to 36.7% of VDD (sf, -40 C). Since the keeper bench checks that xdut captures (Benches), it reads 19.1% to 25.2% at 125 C and at tt -40 C, and 100% at ss and sf -40 C, where xdut no longer captures the 1 |
 | ss_table_relabelled | tests/faults/ss_table_relabelled.patch: the Liberty writer states -40 C as the nominal temperature and operating condition of the ss library, whose tables are those of 125 C | liberty, ss/conditions | fails: "finch_pulse_ss_1p08V_125C.lib states temperature -40, and the corner has 125" |
 
 The stage-removal patch gives its recipe a fixed column order, because none of the six orders that the search found for the shorter chain routed. The widened P1 is drawn in two fingers for the same reason: a single 0.60 um finger left no searched order that routed.
@@ -190,10 +190,43 @@ The chain is not uniform, because XC4P carries much of its delay, so the stage-r
 
 ## Benches
 
-benches/pulse_cpsff_1.sp clocks the cell at 250 MHz with the edges at 1, 5 and 9 ns. The first edge stores a 0, D rises 1.5 ns after it while CLK is still high, the edge at 5 ns captures the 1 and the edge at 9 ns captures the 0 again after D has fallen. The pulse width runs from CLK rising through 50% of VDD to CLKDB falling through 50%. A rising capture is complete when Q has crossed 50% of VDD and SB is below 10%, and a falling capture when S and Q have both crossed 50%. X is not part of the definition, because XN5 stops the discharge as soon as SB falls. Each watched node is forced across its threshold half a period after the edge, so a capture that never completes reads as late and gives a large negative margin instead of a failed measurement. captured_rise and captured_fall check Q before and after each edge, and margin_pct is -100% when either is 0. The bench also prints s_bump_pct, the peak of S while D rises after the stored 0, and x_bottom_pct, the lowest X during the rising capture. It writes pulse_cpsff_1.dat (CLK, CLKDB, X, S, SB, Q) for the tests and has no default for clk_slew, because the specification rows always set it.
+benches/pulse_cpsff_1.sp clocks the cell at 250 MHz with the edges at 1, 5 and 9 ns. The first edge stores a 0, D rises 1.5 ns after it while CLK is still high, the edge at 5 ns captures the 1 and the edge at 9 ns captures the 0 again after D has fallen. The pulse width runs from CLK rising through 50% of VDD to CLKDB falling through 50%. A rising capture is complete when Q has crossed 50% of VDD and SB is below 10%, and a falling capture when S and Q have both crossed 50%. X is not part of the timing, because XN5 stops the discharge as soon as SB falls. Each watched node is held on its old side until the clock ramp starts and forced across half a period after the edge, so every crossing exists and a capture that never completes reads as late, with a large negative margin, instead of a failed measurement. The bench writes pulse_cpsff_1.dat (CLK, CLKDB, X, S, SB, Q) for the tests and has no default for clk_slew, because the specification rows always set it.
 
-benches/keeper_cpsff_1.sp has two instances of the cell. xhold has D and CLK tied high, and CLKDB and SB forced high by voltage sources on its inner nets. x_low_pct is its X at the DC operating point, and qh_pct its output. The project's own row cpsff_1_hold_forced holds qh_pct below 10% of VDD, because a force on a net that the layout does not label connects to nothing and leaves the latch free. restore_ns is measured on xdut, which stores a 0 at the edge at 1 ns and captures a 1 at 5 ns, from CLKDB falling through 50% of VDD to the last rise of X through 90%. No initial condition is set on an inner net, so the figure does not depend on the state the latch powers up in.
+A margin is computed only where the sequence ran as intended, and it reads -100% otherwise. valid_rise and valid_fall are 1 where every condition below holds for the edge at 5 ns and at 9 ns respectively:
 
-tests/test_benches.py runs both benches on behavioural stand-ins (tests/cases/standin_pulse.spice and tests/cases/standin_keeper.spice) whose figures are known in advance. It recomputes the pulse width, the capture times and the margins from pulse_cpsff_1.dat at tt 27 C with a 20 ps slew and at ss 125 C with a 0.3 ns slew, and compares the operating-point X level with the end of a 30 ns transient under the same forced inputs at tt 27 C and sf -40 C. With SB forced low on xhold, X must read above 95% of VDD, and with the SB force moved to a net the cell does not have, QH must read above 90%.
+- captured_rise and captured_fall are both 1, that is Q was below 50% of VDD just before the edge at 5 ns, above 50% just before the edge at 9 ns and below 50% at the end,
+- X fell below 50% of VDD during the rising capture (x_fell), so the 1 was captured through the evaluation stack,
+- CLKDB was still above 50% of VDD when CLK crossed 50%, and fell through 50% before CLK began to fall, so the pulse started with CLK and ended on its own,
+- each watched node (SB and Q for the rising capture, S and Q for the falling one) crossed its threshold after CLK crossed 50%.
+
+The falling margin depends on the rising capture too, because the 1 it clears must have been stored by the cell. The last two conditions make both the pulse width and the capture time positive, so a computed margin stays below 100%. A margin above 100% needs a crossing before the edge or a CLKDB that was already low, and neither is a capture by that edge. It is therefore read as failing (-100%) rather than clamped to 100%, which would pass the row.
+
+| figure | row | read only where | otherwise |
+|---|---|---|---|
+| margin_pct | cpsff_1_capture_margin | both margins were computed | -100 |
+| margin_fall_pct | cpsff_1_capture_margin_fall | valid_fall | -100 |
+| margin_rise_pct | | valid_rise | -100 |
+| s_bump_pct | | both captures (the 0 was stored before D rose) | 100 |
+| captured_rise, captured_fall, x_fell, valid_rise, valid_fall | | always, as checks | 0 |
+| x_bottom_pct | | always, the lowest X from the clock ramp to the forced crossing | as measured |
+| pw_ps, pw_fall_ps, t_rise_ps, t_fall_ps, the crossing times and the Q levels | | always, and judged only through valid_rise and valid_fall | a negative width where CLKDB was already low, and the forced crossing (about 2000 ps) where a node never crossed |
+
+margin_pct is the lesser of margin_rise_pct and margin_fall_pct. s_bump_pct is the peak of S while D rises after the stored 0, and x_bottom_pct the lowest X during the rising capture.
+
+benches/keeper_cpsff_1.sp has two instances of the cell. xhold has D and CLK tied high, and CLKDB and SB forced high by voltage sources on its inner nets. x_low_pct is its X at the DC operating point, and qh_pct its output. xdut stores a 0 at the edge at 1 ns and captures a 1 at 5 ns, and restore_ns is measured on it from CLKDB falling through 50% of VDD to the last rise of X through 90%. CLKDB and X of xdut are held on their old side until the clock ramp starts and forced across 10 ps before the end of the run, so a crossing that never happened reads at the end of the run. No initial condition is set on an inner net, so no figure depends on the state the latch powers up in.
+
+Each of the three figures is read only where its conditions hold, and reads 100 (% of VDD or ns) otherwise, which fails its row:
+
+| figure | row | conditions |
+|---|---|---|
+| x_low_pct | cpsff_1_x_discharge | xdut stored and captured, and QH is below 50% of VDD |
+| qh_pct | cpsff_1_hold_forced | xdut stored and captured, and X of xhold is below 50% of VDD |
+| restore_ns | cpsff_1_x_restore | xdut stored and captured (stored), the pulse started with CLK and ended before CLK began to fall (pulsed), and X fell below 7.5% of VDD before the pulse ended, was still below 90% when it ended and rose through 90% at least 20 ps before the end of the run (emptied) |
+
+xdut has stored and captured when its Q is below 50% of VDD at the start of the clock ramp at 5 ns and above 50% 20 ps before the end of the run. A low QH shows that the SB force holds the latch only where Q can rise at all, which xdut shows. X of xhold below half the supply shows that the forced CLKDB and SB have turned the evaluation path on. The project's own row cpsff_1_hold_forced holds qh_pct below 10% of VDD, because a force on a net that the layout does not label connects to nothing and leaves the latch free. The restore is timed only after a full discharge, to the 7.5% bar of the row cpsff_1_x_discharge, because X restores sooner from a partial one, which would favour P1. A rise through 90% before the pulse has ended is not the restore that the row defines, and as a negative time it would meet the lone maximum by its sign alone. The results of .meas do not reach the control section, so Q of xdut is measured there a second time (q_before, q_after) for x_low_pct and qh_pct. The flags and times that the bench also prints (stored, pulsed, emptied, clk_edge, pulse_end, x_discharged, x_high, q_start, q_end) are as measured.
+
+On the extracted cell every condition of both benches holds at all 18 points, and every figure that the benches printed before the conditions were added is unchanged (`signoff sim signoff/finch_pulse.toml pulse_cpsff_1 keeper_cpsff_1 --corner tt,ss,sf` on the commit that adds them and on its parent). The lowest X of the rising capture is at most 3.5% of VDD against the 50% of x_fell. In the keeper bench X reaches 7.5% of VDD 132 to 202 ps after the CLK edge, the pulse ends 335 to 655 ps after it, and X crosses 90% 85 to 163 ps after the pulse end.
+
+tests/test_benches.py runs both benches on behavioural stand-ins whose figures are known in advance. tests/cases/standin_pulse.spice and tests/cases/standin_keeper.spice set each crossing and level directly, and the tests place every condition above just inside and just outside its limit: X at 49% and 51% of VDD, CLKDB falling 5 ps before and after CLK rises and on either side of the start of the CLK fall, each watched node crossing 3 ps before and after CLK, the discharge level at 7.4% and 7.6%, the pulse ending 20 ps before and after X is back at 90%, Q of xdut rising on either side of each check, and QH and X of xhold at 49% and 51%. tests/cases/standin_cell.spice is a behavioural cell that both benches can run. With it working, every row of both benches passes. With store=0 (Q never follows D) or discharge=0 (X never falls, and S is set from D instead), every row fails. The schematic with the drain of XC2N moved to W, and the schematic with XC4P at 0.90 um, each run through both benches at tt 27 C with a 20 ps clock slew. The first fails all five rows, because CLKDB stays low and W is pulled to ground while CLK is low, so Q rises outside any pulse. The second fails cpsff_1_x_restore only, because in its keeper run X is back above 90% 5.5 ps before the pulse ends. It passes the other four, because the cell still captures with the longer pulse. The tests also recompute the pulse width, the capture times and the margins from pulse_cpsff_1.dat at tt 27 C with a 20 ps slew and at ss 125 C with a 0.3 ns slew, and compare the operating-point X level with the end of a 30 ns transient under the same forced inputs at tt 27 C and sf -40 C. With SB forced low on xhold, X must read above 95% of VDD, and with the SB force moved to a net the cell does not have, QH must read above 90%.
 
 benches/race_cpsff_1.sp runs three pairs for each driver: the driver's Q rising with the receiver holding 0, rising with the receiver holding 1, and falling with the receiver holding 1. The first sets the figure at -40 C and the second at 125 C. A fall with the receiver holding 0 read 19 to 150 ps above the other fall in every run, so it is left out. Each receiver is first loaded with its starting value by an early edge of its own clock. The search takes nine bisection steps over skews from -600 to +400 ps (1.95 ps apart) with alterparam and reset, one skew for each driver, and a step passes only when all three receivers of that driver still hold their old value 2.5 ns after their edge. The figure is the largest passing skew, and a driver that never both passed and failed prints "failed". The bench runs with steps of at most 20 ps and trtol=1, which kept both figures within 4 ps of runs at 2 ps steps. It costs about 60 CPU-s a corner and temperature.
