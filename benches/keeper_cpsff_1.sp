@@ -66,7 +66,10 @@ let works = (q_before lt half) * (q_after gt half)
 * that the CLKDB and SB forces turned the evaluation path on
 let x_low_pct = works * (op1.qh_level lt 50) ? op1.x_level : 100
 let qh_pct = works * (op1.x_level lt 50) ? op1.qh_level : 100
-print x_low_pct qh_pct
+* the operating point as it stands, for the tests
+let x_op_pct = op1.x_level
+let qh_op_pct = op1.qh_level
+print x_low_pct qh_pct x_op_pct qh_op_pct
 quit
 .endc
 

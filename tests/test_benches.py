@@ -443,6 +443,8 @@ def test_x_stays_high_with_the_conditional_device_held_off(tmp_path, keeper_poin
     normal = keeper_point(1.2)
     held_off = run_keeper_op(tmp_path / "off", ("vforce_sb xhold.sb 0 {vdd}", "vforce_sb xhold.sb 0 0"))
     assert figure(normal, "x_low_pct") < 7.5
+    # the row's figure reads 100 once QH rises, so the level itself is read too
+    assert figure(held_off, "x_op_pct") > 95
     assert figure(held_off, "x_low_pct") > 95
 
 
@@ -450,6 +452,7 @@ def test_qh_shows_a_force_that_missed_its_net(tmp_path, keeper_point):
     normal = keeper_point(1.2)
     missed = run_keeper_op(tmp_path / "missed", ("vforce_sb xhold.sb 0 {vdd}", "vforce_sb xhold.nosuch 0 {vdd}"))
     assert figure(normal, "qh_pct") < 10
+    assert figure(missed, "qh_op_pct") > 90
     assert figure(missed, "qh_pct") > 90
 
 

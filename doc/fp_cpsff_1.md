@@ -227,6 +227,6 @@ xdut has stored and captured when its Q is below 50% of VDD at the start of the 
 
 On the extracted cell every condition of both benches holds at all 18 points, and every figure that the benches printed before the conditions were added is unchanged (`signoff sim signoff/finch_pulse.toml pulse_cpsff_1 keeper_cpsff_1 --corner tt,ss,sf` on the commit that adds them and on its parent). The lowest X of the rising capture is at most 3.5% of VDD against the 50% of x_fell. In the keeper bench X reaches 7.5% of VDD 132 to 202 ps after the CLK edge, the pulse ends 335 to 655 ps after it, and X crosses 90% 85 to 163 ps after the pulse end.
 
-tests/test_benches.py runs both benches on behavioural stand-ins whose figures are known in advance. tests/cases/standin_pulse.spice and tests/cases/standin_keeper.spice set each crossing and level directly, and the tests place every condition above just inside and just outside its limit: X at 49% and 51% of VDD, CLKDB falling 5 ps before and after CLK rises and on either side of the start of the CLK fall, each watched node crossing 3 ps before and after CLK, the discharge level at 7.4% and 7.6%, the pulse ending 20 ps before and after X is back at 90%, Q of xdut rising on either side of each check, and QH and X of xhold at 49% and 51%. tests/cases/standin_cell.spice is a behavioural cell that both benches can run. With it working, every row of both benches passes. With store=0 (Q never follows D) or discharge=0 (X never falls, and S is set from D instead), every row fails. The schematic with the drain of XC2N moved to W, and the schematic with XC4P at 0.90 um, each run through both benches at tt 27 C with a 20 ps clock slew. The first fails all five rows, because CLKDB stays low and W is pulled to ground while CLK is low, so Q rises outside any pulse. The second fails cpsff_1_x_restore only, because in its keeper run X is back above 90% 5.5 ps before the pulse ends. It passes the other four, because the cell still captures with the longer pulse. The tests also recompute the pulse width, the capture times and the margins from pulse_cpsff_1.dat at tt 27 C with a 20 ps slew and at ss 125 C with a 0.3 ns slew, and compare the operating-point X level with the end of a 30 ns transient under the same forced inputs at tt 27 C and sf -40 C. With SB forced low on xhold, X must read above 95% of VDD, and with the SB force moved to a net the cell does not have, QH must read above 90%.
+tests/test_benches.py runs both benches on behavioural stand-ins whose figures are known in advance. tests/cases/standin_pulse.spice and tests/cases/standin_keeper.spice set each crossing and level directly, and the tests place every condition above just inside and just outside its limit: X at 49% and 51% of VDD, CLKDB falling 5 ps before and after CLK rises and on either side of the start of the CLK fall, each watched node crossing 3 ps before and after CLK, the discharge level at 7.4% and 7.6%, the pulse ending 20 ps before and after X is back at 90%, Q of xdut rising on either side of each check, and QH and X of xhold at 49% and 51%. tests/cases/standin_cell.spice is a behavioural cell that both benches can run. With it working, every row of both benches passes. With store=0 (Q never follows D) or discharge=0 (X never falls, and S is set from D instead), every row fails. The schematic with the drain of XC2N moved to W, and the schematic with XC4P at 0.90 um, each run through both benches at tt 27 C with a 20 ps clock slew. The first fails all five rows, because CLKDB stays low and W is pulled to ground while CLK is low, so Q rises outside any pulse. The second fails cpsff_1_x_restore only, because in its keeper run X is back above 90% 5.5 ps before the pulse ends. It passes the other four, because the cell still captures with the longer pulse. The tests also recompute the pulse width, the capture times and the margins from pulse_cpsff_1.dat at tt 27 C with a 20 ps slew and at ss 125 C with a 0.3 ns slew, and compare the operating-point X level with the end of a 30 ns transient under the same forced inputs at tt 27 C and sf -40 C. With SB forced low on xhold, X must read above 95% of VDD, and with the SB force moved to a net the cell does not have, QH must read above 90%. Both of these read the operating point itself (x_op_pct and qh_op_pct, which the keeper bench prints beside its row figures), because under either change the row figures read 100 from their conditions alone.
 
 benches/race_cpsff_1.sp runs three pairs for each driver: the driver's Q rising with the receiver holding 0, rising with the receiver holding 1, and falling with the receiver holding 1. The first sets the figure at -40 C and the second at 125 C. A fall with the receiver holding 0 read 19 to 150 ps above the other fall in every run, so it is left out. Each receiver is first loaded with its starting value by an early edge of its own clock. The search takes nine bisection steps over skews from -600 to +400 ps (1.95 ps apart) with alterparam and reset, one skew for each driver, and a step passes only when all three receivers of that driver still hold their old value 2.5 ns after their edge. The figure is the largest passing skew, and a driver that never both passed and failed prints "failed". The bench runs with steps of at most 20 ps and trtol=1, which kept both figures within 4 ps of runs at 2 ps steps. It costs about 60 CPU-s a corner and temperature.
