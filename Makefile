@@ -29,8 +29,8 @@ LIBS := $(foreach corner,$(CORNERS),build/lib/$(corner)/finch_pulse_$(corner).li
 VERILOG := $(DRAWN:%=build/verilog/%.v)
 CHARACTERISED := build/char/characterised
 
-.PHONY: FORCE all cells generator tools tests-built fresh fresh-lib sweep views char liberty verilog lib-only check unit pytest cell-tests signoff \
-        pending rules clean
+.PHONY: FORCE all cells generator tools tests-built fresh fresh-lib sweep metal2 views char liberty verilog lib-only check unit pytest \
+        cell-tests signoff pending rules clean
 
 all: cells liberty verilog
 
@@ -119,6 +119,10 @@ sweep: generator
 	done
 	echo "sizes not routed: $$failed"
 	[ $$failed = 0 ]
+
+# Metal2 of every drawn cell, measured on its GDS
+metal2: $(PY_READY) cells
+	$(PY) tools/metal2_length.py $(GDS)
 
 views: all
 	mkdir -p lef verilog

@@ -21,6 +21,7 @@ Everything not built yet is a row of signoff/pending.
 | `make char`, `make liberty`, `make verilog` | the characterisation, the Liberty at tt and ss, and the Verilog models (doc/characterisation.md) |
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, which are committed |
 | `make sweep` | draws fp_cpsff_1 at every XC4P length from 0.35 to 1.00 um and fails if one does not route (not part of `make check`) |
+| `make metal2` | prints the Metal2 length of every drawn cell, measured on its GDS by tools/metal2_length.py (doc/fp_cpsff_1.md, Layout) |
 | `make fresh` | the same as `make cells` from an empty generator build folder, which the planted layout faults use in their copies of the project |
 | `make fresh-lib` | writes the Liberty again from the characterisation logs with a freshly built writer, for the planted Liberty fault |
 | `make check` | the test command: unit tests (ctest, pytest), `make`, the tests on the extracted cell and its Liberty (`make cell-tests`), `signoff run signoff/finch_pulse.toml`, and the pending list; each stage prints its time |
@@ -40,7 +41,7 @@ The locked limits in signoff/*.limits.toml are copies of the project's specifica
 | cells/ | schematic netlists, one a cell |
 | benches/ | ngspice benches that signoff runs over the corners (energy benches at tt only) |
 | src/ | rules header and its generator, geometry core, placer and its column order search, router, LEF writer, cell recipes, characteriser (char), Liberty and Verilog writers (liberty) |
-| tools/ | KLayout Python tools (kit measurement) |
+| tools/ | KLayout Python tools (kit measurement, Metal2 length) |
 | signoff/ | configurations, locked limits, pending list |
 | lef/, lib/, verilog/ | committed views |
 | doc/ | library template, cell notes, review table |
