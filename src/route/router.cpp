@@ -264,6 +264,8 @@ class Router {
       }
     }
     state_.resize(p_.nets.size());
+    metal2_factor_ = p_.costs.metal2_factor;
+    via_ = p_.costs.via;
   }
 
   Result run() {
@@ -300,6 +302,7 @@ class Router {
         std::fprintf(stderr, "\n");
       }
       if (bad.empty()) {
+        cleanup();
         result.ok = true;
         finish(result, round + 1);
         return result;
@@ -386,7 +389,7 @@ class Router {
         // cuts keep their distance within a net too, except the cut itself
         if (same && item.node == self_node) return;
         if (geo::gap(rect, item.rect) < limit) {
-          if (same || item.fixed) {
+          if (same || item.fixed || settled_) {
             blocked = true;
             return;
           }
@@ -396,7 +399,7 @@ class Router {
       } else {
         if (same) return;
         if (geo::gap(rect, item.rect) >= limit) return;
-        if (item.fixed) {
+        if (item.fixed || settled_) {
           blocked = true;
           return;
         }
@@ -418,7 +421,7 @@ class Router {
     if (kept_out(id)) return kBlocked;
     long long c = clash(net, layer_of(id), square(id));
     if (c >= kBlocked) return kBlocked;
-    return c + history_[id];
+    return settled_ ? c : c + history_[id];
   }
 
   // the same node or a neighbour in the same layer
@@ -483,7 +486,7 @@ class Router {
     if (b >= kBlocked) return kBlocked;
     long long c = clash(net, kCut, cut(m1), m1);
     if (c >= kBlocked) return kBlocked;
-    return p_.costs.via + a + b + c;
+    return via_ + a + b + c;
   }
 
   long long option_cost(int net, const Option& option) const {
@@ -493,7 +496,7 @@ class Router {
     Rect shape = option.shape.empty() ? square(id) : option.shape.united(square(id));
     long long c = clash(net, option.node.layer, shape);
     if (c >= kBlocked) return kBlocked;
-    return c + history_[id];
+    return settled_ ? c : c + history_[id];
   }
 
   // bookkeeping of a net's metal
@@ -702,7 +705,7 @@ class Router {
         break;
       }
       int layer = layer_of(id), i = i_of(id), j = j_of(id);
-      long long factor = layer == kMetal2 ? p_.costs.metal2_factor : 1;
+      long long factor = layer == kMetal2 ? metal2_factor_ : 1;
       auto relax = [&](int next, int next_way, long long move) {
         if (move >= kBlocked) return;
         long long total = c + move;
@@ -1005,6 +1008,78 @@ class Router {
     return false;
   }
 
+  // Metal2 back onto Metal1
+
+  struct Saved {
+    NetState state;
+    std::vector<Item> items;
+  };
+
+  Saved save(int net) const {
+    Saved saved{state_[net], {}};
+    for (int id : state_[net].items) {
+      if ((*index_)[id].alive) saved.items.push_back((*index_)[id]);
+    }
+    return saved;
+  }
+
+  void restore(int net, const Saved& saved) {
+    rip_up(net);
+    NetState& s = state_[net];
+    s = saved.state;
+    s.items.clear();
+    for (const Item& item : saved.items) s.items.push_back(index_->add(item));
+  }
+
+  long long metal2_area(int net) const { return geo::Merged(drawn(net, kMetal2)).area(); }
+
+  // true when some metal of the net comes closer to another net than the spacing
+  bool meets_other(int net) const {
+    bool found = false;
+    for (int id : state_[net].items) {
+      const Item& a = (*index_)[id];
+      if (found || !a.alive) continue;
+      Coord limit = space(a.layer);
+      index_->near(a.layer, a.rect, [&](int, const Item& b) {
+        if (b.net != net && geo::gap(a.rect, b.rect) < limit) found = true;
+      });
+    }
+    return found;
+  }
+
+  // once the negotiation has settled, each net with Metal2, the most first, is routed again
+  // around all other nets at the dearer Metal2 price; the new route stays only if it is
+  // clean and has less Metal2
+  void cleanup() {
+    settled_ = true;
+    metal2_factor_ = p_.costs.cleanup_metal2_factor;
+    via_ = p_.costs.cleanup_via;
+    for (int pass = 0; pass < p_.costs.cleanup_passes; ++pass) {
+      std::vector<std::pair<long long, int>> order;
+      for (int n = 0; n < int(p_.nets.size()); ++n) {
+        long long area = metal2_area(n);
+        if (area > 0) order.push_back({-area, n});
+      }
+      std::sort(order.begin(), order.end());
+      bool moved = false;
+      for (auto [minus, net] : order) {
+        Saved saved = save(net);
+        rip_up(net);
+        bool better = route_net(net) && tidy(net) && !meets_other(net) && metal2_area(net) < -minus;
+        if (!better) restore(net, saved);
+        if (p_.costs.verbose) {
+          std::fprintf(stderr, "cleanup %d: %s had %lld nm2 of Metal2, %s\n", pass, p_.nets[net].name.c_str(), -minus,
+                       better ? "now less" : "kept");
+        }
+        moved = moved || better;
+      }
+      if (!moved) break;
+    }
+    settled_ = false;
+    metal2_factor_ = p_.costs.metal2_factor;
+    via_ = p_.costs.via;
+  }
+
   // results
 
   std::vector<int> initial_order() const {
@@ -1055,6 +1130,10 @@ class Router {
   std::vector<Rect> anchor_shape_;
   std::vector<NetState> state_;
   std::vector<bool> joined_;  // terminals of the net being routed that the tree has reached
+  long long metal2_factor_ = 1;
+  long long via_ = 0;
+  // after the negotiation, another net's metal blocks instead of costing, and history is left out
+  bool settled_ = false;
 };
 
 }  // namespace

@@ -88,12 +88,18 @@ struct Rules {
   Coord via_metal2_end = 0;
 };
 
+// The negotiation keeps Metal2 cheap, because at a higher price many column orders no longer
+// settle. Once every net is clean, each net with Metal2 is routed again around the others at
+// the cleanup prices and kept when it has less Metal2.
 struct Costs {
   int step = 1;            // per nm on Metal1
   int metal2_factor = 3;   // Metal2 length weighs this much more
   int via = 1500;
   int bend = 200;          // each change of direction
   int iterations = 60;     // negotiation rounds before giving up
+  int cleanup_metal2_factor = 12;
+  int cleanup_via = 3000;
+  int cleanup_passes = 3;  // 0 keeps the negotiated routes
   bool verbose = false;    // one line a round on stderr
 };
 

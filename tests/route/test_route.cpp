@@ -149,6 +149,48 @@ void crossing() {
   CHECK(r.nets[a].vias.size() + r.nets[b].vias.size() >= 2);
 }
 
+// A runs along row 3 past a wall of B at column 15: hopping over it on Metal2 is cheaper at the
+// negotiation's prices, and going round its top end on Metal1 at the cleanup's
+route::Problem wall(int reach) {
+  auto p = blank(30, 26);
+  int a = add_net(p, "A"), b = add_net(p, "B");
+  add_pad(p, a, 3, 3);
+  add_pad(p, a, 26, 3);
+  p.fixed.push_back({b, route::kMetal1, Rect(p.grid.x(15) - 80, p.grid.y(0) - 80, p.grid.x(15) + 80, p.grid.y(reach) + 80)});
+  return p;
+}
+
+void metal1_preferred() {
+  auto negotiated = wall(20);
+  negotiated.costs.cleanup_passes = 0;
+  auto before = route::route(negotiated);
+  CHECK(before.ok);
+  CHECK(!before.nets[0].metal2.empty());
+  CHECK(before.nets[0].vias.size() == 2);
+
+  auto p = wall(20);
+  auto r = route::route(p);
+  CHECK(r.ok);
+  CHECK(r.nets[0].metal2.empty());
+  CHECK(r.nets[0].vias.empty());
+  auto all = everything(p, r);
+  CHECK(closest(all, 0) >= 180);
+  CHECK(pieces(all, 0) == 1);
+}
+
+void metal2_kept() {
+  // the wall reaches the top row, so only Metal2 gets past it
+  auto p = wall(25);
+  auto r = route::route(p);
+  CHECK(r.ok);
+  CHECK(!r.nets[0].metal2.empty());
+  auto all = everything(p, r);
+  CHECK(closest(all, 0) >= 180);
+  CHECK(closest(all, 1) >= 210);
+  CHECK(closest(all, 2) >= 220);
+  CHECK(pieces(all, 0) == 1);
+}
+
 void options() {
   auto p = blank(20, 9);
   int a = add_net(p, "A");
@@ -245,6 +287,8 @@ void offence_neck() {
 int main(int argc, char** argv) {
   return check::run({{"two_nets", two_nets},
                      {"crossing", crossing},
+                     {"metal1_preferred", metal1_preferred},
+                     {"metal2_kept", metal2_kept},
                      {"options", options},
                      {"unroutable", unroutable},
                      {"bad_problem", bad_problem},

@@ -64,6 +64,33 @@ The first column is the cell of the commit "fp_cpsff_1 with the conditional disc
 
 `make sweep` draws the cell at every XC4P length from 0.35 to 1.00 um in steps of 0.05 um. On this commit every length routed, 0.35 to 0.55 um at 12.00 um wide, 0.60 to 0.80 um at 12.96 um and 0.85 to 1.00 um at 12.48 um. CI runs the two ends of the sweep as ctest cases (cellgen.xc4p_350n and cellgen.xc4p_1000n), not the whole sweep, which took 107 s on six cores.
 
+### Metal2
+
+The block router owns Metal2 above the cell's Metal1 pins, and all of the cell's own Metal2 is an obstruction in its LEF, so the router keeps it short. It negotiates at a low Metal2 price (three times Metal1 per length and 1,500 a via), because at a higher price many column orders no longer settle. Once every net is clean, each net with Metal2, the longest first, is routed again around all the other nets at twelve times the Metal1 price and 3,000 a via, and the new route is kept where it has less Metal2. Up to three such passes are made.
+
+The Metal2 length of a cell is its merged Metal2 (10/0) area divided by the Metal2 wire width of 0.20 um (Mn.a), so overlapping pieces count once and a via pad counts as its area. cellgen prints it, and tools/metal2_length.py measures it on the GDS (`make metal2`).
+
+| figure | before the cleanup passes | after |
+|---|---|---|
+| Metal2 length | 27.8 um | 16.3 um |
+| Via1 cuts | 23 | 15 |
+| width | 12.00 um | 12.00 um |
+
+Both columns are `make cells` on the same column order, the first from the commit "Characterisation note: cost and search figures of the run after the deck changes" and the second from the commit "Router moves Metal2 back onto Metal1 once every net is clean". In `make sweep` on the second commit, every length routed at the same width as before, with 16.3 um of Metal2 (before 27.8 um) from 0.35 to 0.55 um and at 0.85 and 0.90 um, 21.8 um (30.6 um) from 0.60 to 0.80 um, and 17.4 um (26.8 um) at 0.95 and 1.00 um.
+
+The 5 um aimed at is not reached. Every net with contacts in both rows, such as an inverter output, joins its nMOS and pMOS strips across the channel between the rows, and the contact strips reach the lowest and highest routing rows, so no Metal1 track passes that join. A net whose terminals lie on both sides of another net's join must cross it on Metal2, which takes at least 1.14 um of it (two Via1 pads centred 0.425 um either side of the 0.16 um Metal1 wire, with their end enclosure). These nets keep Metal2 in the drawn order:
+
+| net | Metal2 (um) | crossing |
+|---|---|---|
+| SB | 5.18 | from XL1 (x = 1.87 um) to the gate of XN5 (5.19 um), past the joins of DB (2.38 um) and S (3.91 um) |
+| S | 4.05 | its own join, which D and DB then pass on Metal1, and the run from XL2 (3.91 um) to the gate of XL1 (1.62 um) past the joins of DB and SB |
+| CLKDB | 3.32 | its own join at XC5 (8.50 um), which CLKD1 then passes on its way from XC1 (7.99 um) to the gate of XC2 (9.27 um), and the run past the CLKD1 join to the gate of XN4 (7.14 um) |
+| Z | 1.48 | from XN2 (4.42 um) to XN3 (6.38 um), past the join of X (5.44 um) |
+| CLKD2 | 1.14 | from XC2 (9.61 um) to the gate of XC3 (11.31 um), past the CLKD4 join (10.12 um) |
+| CLKD4 | 1.14 | from XC4 (10.12 um) to the gate of XC5 (8.76 um), past the CLKD2 join (9.61 um) |
+
+Any order of the five chain inverters needs at least four such crossings, because CLK enters the chain and CLKDB leaves it on the side of XN3 and XN4. A count of crossings in the column order search was tried and is not used. No order it found had fewer than eight, which comes to more than 9 um of Metal2, and at every weight tried the orders it preferred were wider, did not route or had more Metal2 than the drawn order.
+
 ## Sizing
 
 ### Pulse chain
