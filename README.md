@@ -21,6 +21,7 @@ Everything not built yet is a row of signoff/pending.
 | `make char`, `make liberty`, `make verilog` | the characterisation, the Liberty at tt and ss, and the Verilog models (doc/characterisation.md) |
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, which are committed |
 | `make sweep` | draws fp_cpsff_1 at every XC4P length from 0.35 to 1.00 um and fails if one does not route (not part of `make check`) |
+| `make metal2` | prints the Metal2 length of every drawn cell, measured on its GDS by tools/metal2_length.py (doc/fp_cpsff_1.md, Layout) |
 | `make fresh` | the same as `make cells` from an empty generator build folder, which the planted layout faults use in their copies of the project |
 | `make drive` | holds the Q transitions of every _1 cell at 0.3 pF to 1.2 times those of the kit's sg13g2_dfrbp_1 (doc/characterisation.md, Output drive) |
 | `make fresh-lib` | writes the Liberty again from the characterisation logs with a freshly built writer, for the planted Liberty fault |
@@ -42,7 +43,7 @@ The locked limits in signoff/*.limits.toml are copies of the project's specifica
 | char/ | the characteriser's description of the cells, corners and index points (library.toml) |
 | benches/ | ngspice benches that signoff runs over the corners (energy benches at tt only) |
 | src/ | rules header and its generator, kit layer numbers, geometry core with its GDS writer and reader, placer and its column order search, router, LEF writer and its antenna areas, cell recipes, characteriser (char), Liberty and Verilog writers (liberty) |
-| tools/ | Python tools: kit measurement (KLayout), the output drive check and its Liberty reader |
+| tools/ | Python tools: kit measurement and Metal2 length (KLayout), the output drive check and its Liberty reader |
 | signoff/ | configurations, locked limits, pending list |
 | lef/, lib/, verilog/ | committed views |
 | doc/ | library template and antenna data, cell notes, review table |
