@@ -173,7 +173,7 @@ check:
 	@stage() { local name=$$1; shift; local start=$$(date +%s); "$$@"; echo "stage $$name: $$(( $$(date +%s) - start )) s"; }
 	stage unit $(MAKE) --no-print-directory unit
 	stage pytest $(MAKE) --no-print-directory pytest
-	stage views $(MAKE) --no-print-directory cells
+	stage views $(MAKE) --no-print-directory cells metal2
 	stage characterisation $(MAKE) --no-print-directory char
 	stage liberty $(MAKE) --no-print-directory liberty verilog
 	stage drive $(MAKE) --no-print-directory drive

@@ -12,12 +12,12 @@ module fp_cpsff_1 (Q, CLK, D);
 
   // the notifier drives nothing, so a timing violation does not force the state to X
   specify
-    (posedge CLK => (Q +: D)) = (0.250529, 0.26704);
-    $setuphold (posedge CLK, posedge D, 0.549359, 0.38425, notifier);
-    $setuphold (posedge CLK, negedge D, 0.342153, 0.725381, notifier);
-    $width (posedge CLK, 0.303788, 0, notifier);
-    $width (negedge CLK, 0.241501, 0, notifier);
-    $period (posedge CLK, 0.392542, notifier);
+    (posedge CLK => (Q +: D)) = (0.238284, 0.24844);
+    $setuphold (posedge CLK, posedge D, 0.56103, 0.38025, notifier);
+    $setuphold (posedge CLK, negedge D, 0.33775, 0.730239, notifier);
+    $width (posedge CLK, 0.283899, 0, notifier);
+    $width (negedge CLK, 0.238077, 0, notifier);
+    $period (posedge CLK, 0.37092, notifier);
   endspecify
 endmodule
 `endcelldefine

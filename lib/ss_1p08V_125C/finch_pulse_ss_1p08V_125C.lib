@@ -59,9 +59,9 @@ library (finch_pulse_ss_1p08V_125C) {
   }
   cell (fp_cpsff_1) {
     area : 45.36;
-    cell_leakage_power : 1260.2;
+    cell_leakage_power : 1260.21;
     leakage_power () {
-      value : 1312.82;
+      value : 1312.84;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
@@ -77,7 +77,7 @@ library (finch_pulse_ss_1p08V_125C) {
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 1530.35;
+      value : 1530.37;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
@@ -106,38 +106,38 @@ library (finch_pulse_ss_1p08V_125C) {
         timing_type : rising_edge;
         cell_rise (fp_delay) {
           values ( \
-            "0.329613, 0.374416, 0.505341, 0.85024, 1.62275", \
-            "0.343942, 0.388755, 0.519691, 0.863897, 1.63622", \
-            "0.365355, 0.410163, 0.541101, 0.885773, 1.65841", \
-            "0.404693, 0.449438, 0.580377, 0.925707, 1.69814", \
-            "0.44126, 0.48605, 0.617, 0.96209, 1.73456" \
+            "0.310988, 0.35513, 0.485923, 0.83092, 1.60338", \
+            "0.325217, 0.369403, 0.500203, 0.844477, 1.61681", \
+            "0.346549, 0.390734, 0.521537, 0.866313, 1.63902", \
+            "0.385715, 0.429839, 0.560647, 0.905977, 1.67844", \
+            "0.42222, 0.46639, 0.59721, 0.94242, 1.71488" \
           );
         }
         rise_transition (fp_delay) {
           values ( \
-            "0.031855, 0.080542, 0.261633, 0.749619, 1.84751", \
-            "0.031653, 0.080628, 0.261595, 0.749661, 1.84748", \
-            "0.031604, 0.080632, 0.261589, 0.749783, 1.84751", \
-            "0.031517, 0.080496, 0.261651, 0.74975, 1.84753", \
-            "0.03142, 0.08064, 0.2616, 0.74974, 1.84763" \
+            "0.03098, 0.080081, 0.261754, 0.749873, 1.84767", \
+            "0.030958, 0.080208, 0.261724, 0.749863, 1.84768", \
+            "0.030925, 0.080221, 0.261714, 0.749849, 1.84776", \
+            "0.030331, 0.080141, 0.261762, 0.74978, 1.8477", \
+            "0.03077, 0.08025, 0.26171, 0.74978, 1.84769" \
           );
         }
         cell_fall (fp_delay) {
           values ( \
-            "0.34981, 0.40854, 0.53361, 0.8306, 1.4909", \
-            "0.364, 0.42276, 0.54782, 0.84427, 1.5045", \
-            "0.3846, 0.44337, 0.56843, 0.86563, 1.526", \
-            "0.42372, 0.48244, 0.60746, 0.90517, 1.5655", \
-            "0.46214, 0.52086, 0.64587, 0.9432, 1.6035" \
+            "0.3206, 0.37754, 0.50104, 0.79744, 1.4579", \
+            "0.33472, 0.39171, 0.5152, 0.81107, 1.4714", \
+            "0.35527, 0.41228, 0.53579, 0.83243, 1.4929", \
+            "0.39443, 0.45142, 0.57491, 0.87207, 1.5324", \
+            "0.43264, 0.48962, 0.61312, 0.9099, 1.5703" \
           );
         }
         fall_transition (fp_delay) {
           values ( \
-            "0.05114, 0.09273, 0.22727, 0.61315, 1.4973", \
-            "0.05086, 0.09273, 0.22723, 0.61311, 1.4973", \
-            "0.05091, 0.09273, 0.22722, 0.61306, 1.4973", \
-            "0.05126, 0.09286, 0.22727, 0.6131, 1.4972", \
-            "0.05088, 0.09274, 0.22723, 0.6131, 1.4973" \
+            "0.04972, 0.09088, 0.22611, 0.61314, 1.4978", \
+            "0.04946, 0.09092, 0.22614, 0.61315, 1.4978", \
+            "0.04929, 0.091, 0.22614, 0.61318, 1.4978", \
+            "0.04973, 0.09107, 0.22615, 0.6132, 1.4979", \
+            "0.0494, 0.09098, 0.22615, 0.6131, 1.4978" \
           );
         }
       }
@@ -145,20 +145,20 @@ library (finch_pulse_ss_1p08V_125C) {
         related_pin : "CLK";
         rise_power (fp_energy) {
           values ( \
-            "0.025591, 0.0257869, 0.0259507, 0.02605, 0.025844", \
-            "0.0255365, 0.0257444, 0.025908, 0.026008, 0.026011", \
-            "0.0254991, 0.0256981, 0.0258612, 0.025935, 0.025875", \
-            "0.0255075, 0.0257132, 0.0258751, 0.02599, 0.026046", \
-            "0.0256013, 0.0258096, 0.0259715, 0.025969, 0.025947" \
+            "0.0239254, 0.0241375, 0.0243, 0.024515, 0.024249", \
+            "0.0238815, 0.0240925, 0.0242556, 0.024321, 0.024221", \
+            "0.0238316, 0.0240409, 0.0242031, 0.024163, 0.024185", \
+            "0.0238371, 0.0240574, 0.0242199, 0.02439, 0.024363", \
+            "0.0239415, 0.0241569, 0.0243195, 0.024384, 0.024415" \
           );
         }
         fall_power (fp_energy) {
           values ( \
-            "0.0195351, 0.019684, 0.0198888, 0.0200208, 0.0200544", \
-            "0.0194844, 0.019631, 0.0198344, 0.0199229, 0.0199449", \
-            "0.0194538, 0.0196049, 0.0198047, 0.0198523, 0.0199021", \
-            "0.0194627, 0.0196087, 0.019802, 0.0199198, 0.0199469", \
-            "0.0195297, 0.0196675, 0.0198538, 0.0199537, 0.0199886" \
+            "0.0184329, 0.0185989, 0.0188065, 0.0189317, 0.0189633", \
+            "0.0183771, 0.0185414, 0.0187483, 0.0188322, 0.018856", \
+            "0.0183423, 0.0185124, 0.018716, 0.018766, 0.0188141", \
+            "0.0183508, 0.0185164, 0.0187152, 0.0188289, 0.018852", \
+            "0.018422, 0.0185795, 0.0187725, 0.0188744, 0.0189079" \
           );
         }
       }
@@ -166,37 +166,37 @@ library (finch_pulse_ss_1p08V_125C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00251237;
-      rise_capacitance : 0.0025127;
-      fall_capacitance : 0.00251205;
+      capacitance : 0.00247647;
+      rise_capacitance : 0.00247831;
+      fall_capacitance : 0.00247463;
       max_transition : 0.3;
-      min_period : 0.567815;
+      min_period : 0.539133;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (fp_width) {
-          values ( "0.188114, 0.253426, 0.405421" );
+          values ( "0.16712, 0.233104, 0.380925" );
         }
         fall_constraint (fp_width) {
-          values ( "0.331962, 0.333099, 0.364756" );
+          values ( "0.32694, 0.328161, 0.360127" );
         }
       }
       internal_power () {
         when : "!D&!Q";
         rise_power (fp_clock_energy) {
-          values ( "0.00640905, 0.00635385, 0.00630038, 0.00621576, 0.0061043" );
+          values ( "0.00631616, 0.00625729, 0.0062012, 0.00611466, 0.0060029" );
         }
         fall_power (fp_clock_energy) {
-          values ( "0.00944416, 0.00940617, 0.00938794, 0.0094052, 0.0094969" );
+          values ( "0.00918216, 0.00913898, 0.00912192, 0.00914328, 0.00923799" );
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (fp_clock_energy) {
-          values ( "0.00632401, 0.00626616, 0.00620632, 0.00609923, 0.00594545" );
+          values ( "0.00625912, 0.00619848, 0.0061379, 0.0060346, 0.00588819" );
         }
         fall_power (fp_clock_energy) {
-          values ( "0.00951778, 0.00948113, 0.00946902, 0.00950961, 0.00964689" );
+          values ( "0.00923913, 0.00919758, 0.00918784, 0.00922599, 0.00935888" );
         }
       }
       internal_power () {
@@ -205,7 +205,7 @@ library (finch_pulse_ss_1p08V_125C) {
           values ( "0" );
         }
         fall_power (fp_clock_energy) {
-          values ( "0.00944416, 0.00940617, 0.00938794, 0.0094052, 0.0094969" );
+          values ( "0.00918216, 0.00913898, 0.00912192, 0.00914328, 0.00923799" );
         }
       }
       internal_power () {
@@ -214,32 +214,32 @@ library (finch_pulse_ss_1p08V_125C) {
           values ( "0" );
         }
         fall_power (fp_clock_energy) {
-          values ( "0.00951778, 0.00948113, 0.00946902, 0.00950961, 0.00964689" );
+          values ( "0.00923913, 0.00919758, 0.00918784, 0.00922599, 0.00935888" );
         }
       }
     }
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00353327;
-      rise_capacitance : 0.00355538;
-      fall_capacitance : 0.00351116;
+      capacitance : 0.00363189;
+      rise_capacitance : 0.00365346;
+      fall_capacitance : 0.00361031;
       max_transition : 1.263;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (fp_constraint) {
           values ( \
-            "-0.0570098, -0.0956508, -0.171512", \
-            "0.0520831, 0.0111723, -0.0704793", \
-            "0.509722, 0.40932, 0.246713" \
+            "-0.0572774, -0.0956762, -0.171275", \
+            "0.0538176, 0.0130073, -0.0683352", \
+            "0.524642, 0.424003, 0.256662" \
           );
         }
         fall_constraint (fp_constraint) {
           values ( \
-            "0.0407998, 0.00382189, -0.0735407", \
-            "0.167453, 0.129824, 0.051008", \
-            "0.449869, 0.40924, 0.326596" \
+            "0.044435, 0.00761998, -0.0690393", \
+            "0.170072, 0.132644, 0.0543882", \
+            "0.445999, 0.405236, 0.323528" \
           );
         }
       }
@@ -248,25 +248,25 @@ library (finch_pulse_ss_1p08V_125C) {
         timing_type : hold_rising;
         rise_constraint (fp_constraint) {
           values ( \
-            "0.561961, 0.591961, 0.671961", \
-            "0.469096, 0.501096, 0.567096", \
-            "0.318354, 0.331694, 0.35675" \
+            "0.557154, 0.587154, 0.667154", \
+            "0.463865, 0.494865, 0.560865", \
+            "0.262856, 0.270385, 0.342258" \
           );
         }
         fall_constraint (fp_constraint) {
           values ( \
-            "0.419279, 0.459102, 0.535092", \
-            "0.298907, 0.32765, 0.403252", \
-            "0.808367, 0.787114, 0.812668" \
+            "0.430018, 0.464018, 0.544018", \
+            "0.29862, 0.33462, 0.40862", \
+            "0.811124, 0.789367, 0.811693" \
           );
         }
       }
       internal_power () {
         rise_power (fp_data_energy) {
-          values ( "0.00158821, 0.00152436, 0.00166895, 0.00190363, 0.0024233" );
+          values ( "0.00170998, 0.00158516, 0.0016708, 0.00187778, 0.00237922" );
         }
         fall_power (fp_data_energy) {
-          values ( "0.00521132, 0.00502749, 0.00501066, 0.00507578, 0.00529736" );
+          values ( "0.00520095, 0.00499045, 0.00495941, 0.00501824, 0.00523567" );
         }
       }
     }

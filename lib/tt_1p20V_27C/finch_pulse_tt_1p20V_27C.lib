@@ -59,9 +59,9 @@ library (finch_pulse_tt_1p20V_27C) {
   }
   cell (fp_cpsff_1) {
     area : 45.36;
-    cell_leakage_power : 300.191;
+    cell_leakage_power : 300.193;
     leakage_power () {
-      value : 360.249;
+      value : 360.255;
       when : "!CLK&!D&!Q";
     }
     leakage_power () {
@@ -73,11 +73,11 @@ library (finch_pulse_tt_1p20V_27C) {
       when : "!CLK&D&!Q";
     }
     leakage_power () {
-      value : 224.44;
+      value : 224.441;
       when : "!CLK&D&Q";
     }
     leakage_power () {
-      value : 372.997;
+      value : 373.005;
       when : "CLK&!D&!Q";
     }
     leakage_power () {
@@ -85,7 +85,7 @@ library (finch_pulse_tt_1p20V_27C) {
       when : "CLK&!D&Q";
     }
     leakage_power () {
-      value : 369.883;
+      value : 369.884;
       when : "CLK&D&!Q";
     }
     leakage_power () {
@@ -106,38 +106,38 @@ library (finch_pulse_tt_1p20V_27C) {
         timing_type : rising_edge;
         cell_rise (fp_delay) {
           values ( \
-            "0.208282, 0.237177, 0.320521, 0.539988, 1.03148", \
-            "0.221699, 0.250529, 0.333883, 0.553449, 1.04488", \
-            "0.240936, 0.269623, 0.353028, 0.573332, 1.06522", \
-            "0.274815, 0.30353, 0.386921, 0.607487, 1.09912", \
-            "0.30445, 0.33326, 0.41666, 0.63691, 1.12852" \
+            "0.196614, 0.225044, 0.308298, 0.527688, 1.01931", \
+            "0.210028, 0.238284, 0.321587, 0.541258, 1.03261", \
+            "0.229041, 0.257292, 0.340617, 0.561042, 1.0528", \
+            "0.262896, 0.291105, 0.374452, 0.595307, 1.08684", \
+            "0.292189, 0.32067, 0.40395, 0.62408, 1.11568" \
           );
         }
         rise_transition (fp_delay) {
           values ( \
-            "0.021487, 0.052241, 0.168365, 0.482778, 1.19007", \
-            "0.021944, 0.05204, 0.168341, 0.482872, 1.19012", \
-            "0.021689, 0.051929, 0.168265, 0.4829, 1.19004", \
-            "0.021807, 0.051924, 0.168274, 0.482886, 1.19003", \
-            "0.020911, 0.05224, 0.16833, 0.48276, 1.19034" \
+            "0.021304, 0.051825, 0.168426, 0.483003, 1.19014", \
+            "0.021288, 0.051582, 0.168352, 0.482964, 1.19026", \
+            "0.020391, 0.051883, 0.168408, 0.482927, 1.19019", \
+            "0.020644, 0.051846, 0.168394, 0.482955, 1.19029", \
+            "0.021085, 0.051918, 0.16842, 0.48301, 1.19014" \
           );
         }
         cell_fall (fp_delay) {
           values ( \
-            "0.21735, 0.25409, 0.33067, 0.50889, 0.9043", \
-            "0.23029, 0.26704, 0.34361, 0.52196, 0.9172", \
-            "0.24881, 0.28542, 0.362, 0.54089, 0.9363", \
-            "0.28427, 0.32096, 0.39752, 0.576, 0.9714", \
-            "0.3169, 0.35358, 0.43022, 0.60897, 1.0044" \
+            "0.19997, 0.23553, 0.31104, 0.48882, 0.8841", \
+            "0.21275, 0.24844, 0.32394, 0.50216, 0.8974", \
+            "0.23127, 0.26689, 0.3424, 0.52102, 0.9165", \
+            "0.26638, 0.30205, 0.37756, 0.55579, 0.9512", \
+            "0.2978, 0.33344, 0.40903, 0.58749, 0.983" \
           );
         }
         fall_transition (fp_delay) {
           values ( \
-            "0.03216, 0.05807, 0.13917, 0.37095, 0.9044", \
-            "0.03233, 0.05788, 0.13902, 0.37085, 0.9044", \
-            "0.03256, 0.05817, 0.13916, 0.37082, 0.9046", \
-            "0.03247, 0.05799, 0.13911, 0.3708, 0.9046", \
-            "0.03259, 0.05813, 0.13924, 0.37081, 0.9048" \
+            "0.03171, 0.05704, 0.1383, 0.37082, 0.9048", \
+            "0.03111, 0.05681, 0.13817, 0.37084, 0.9048", \
+            "0.03158, 0.0569, 0.13826, 0.37088, 0.9048", \
+            "0.03128, 0.05685, 0.13824, 0.37085, 0.9049", \
+            "0.03169, 0.05699, 0.13839, 0.37075, 0.905" \
           );
         }
       }
@@ -145,20 +145,20 @@ library (finch_pulse_tt_1p20V_27C) {
         related_pin : "CLK";
         rise_power (fp_energy) {
           values ( \
-            "0.0323706, 0.0326423, 0.0328596, 0.033027, 0.032445", \
-            "0.032301, 0.0325219, 0.0327372, 0.032604, 0.032612", \
-            "0.0322901, 0.0325729, 0.0327903, 0.03283, 0.032918", \
-            "0.0325631, 0.0327863, 0.0329961, 0.032739, 0.032571", \
-            "0.032948, 0.0331664, 0.0333806, 0.033823, 0.033804" \
+            "0.0303038, 0.0305513, 0.0307696, 0.030595, 0.030118", \
+            "0.0301845, 0.0304226, 0.0306366, 0.030635, 0.030755", \
+            "0.0302489, 0.0304554, 0.030671, 0.031046, 0.031116", \
+            "0.0304243, 0.0307288, 0.0309471, 0.030783, 0.030732", \
+            "0.0307867, 0.0311217, 0.0313456, 0.031507, 0.031483" \
           );
         }
         fall_power (fp_energy) {
           values ( \
-            "0.0243794, 0.0245421, 0.0247982, 0.0248674, 0.024917", \
-            "0.0243051, 0.0244571, 0.0247024, 0.0248949, 0.0249398", \
-            "0.0243491, 0.0244865, 0.0247155, 0.0248366, 0.0249352", \
-            "0.0244764, 0.0246314, 0.024846, 0.0248649, 0.0248727", \
-            "0.0247539, 0.0248782, 0.0250879, 0.0252616, 0.0254078" \
+            "0.0230103, 0.0232007, 0.023458, 0.0235295, 0.0235878", \
+            "0.0229219, 0.0231053, 0.0233607, 0.0235599, 0.0236082", \
+            "0.0229474, 0.0231368, 0.0233744, 0.0235111, 0.023609", \
+            "0.023129, 0.0232887, 0.0235219, 0.0235707, 0.0235425", \
+            "0.0233814, 0.0235289, 0.0237536, 0.0239323, 0.0240423" \
           );
         }
       }
@@ -166,37 +166,37 @@ library (finch_pulse_tt_1p20V_27C) {
     pin (CLK) {
       direction : input;
       clock : true;
-      capacitance : 0.00257943;
-      rise_capacitance : 0.00257957;
-      fall_capacitance : 0.00257929;
+      capacitance : 0.00254715;
+      rise_capacitance : 0.00254537;
+      fall_capacitance : 0.00254893;
       max_transition : 0.3;
-      min_period : 0.392542;
+      min_period : 0.37092;
       timing () {
         related_pin : "CLK";
         timing_type : min_pulse_width;
         rise_constraint (fp_width) {
-          values ( "0.121505, 0.179968, 0.303788" );
+          values ( "0.112932, 0.167596, 0.283899" );
         }
         fall_constraint (fp_width) {
-          values ( "0.195455, 0.201298, 0.241501" );
+          values ( "0.192339, 0.198621, 0.238077" );
         }
       }
       internal_power () {
         when : "!D&!Q";
         rise_power (fp_clock_energy) {
-          values ( "0.00790239, 0.0078172, 0.00779338, 0.00778898, 0.00782742" );
+          values ( "0.007795, 0.00770065, 0.00768151, 0.00767804, 0.00771375" );
         }
         fall_power (fp_clock_energy) {
-          values ( "0.0117102, 0.0116593, 0.0116178, 0.0116474, 0.0117082" );
+          values ( "0.0113674, 0.0113193, 0.0112799, 0.0113157, 0.011386" );
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (fp_clock_energy) {
-          values ( "0.00781609, 0.00772912, 0.00770575, 0.00770516, 0.00774086" );
+          values ( "0.00773531, 0.00764176, 0.00762182, 0.00761658, 0.0076527" );
         }
         fall_power (fp_clock_energy) {
-          values ( "0.0117845, 0.0117251, 0.0116784, 0.0117094, 0.0117647" );
+          values ( "0.0114327, 0.0113792, 0.0113334, 0.0113697, 0.0114418" );
         }
       }
       internal_power () {
@@ -205,7 +205,7 @@ library (finch_pulse_tt_1p20V_27C) {
           values ( "0" );
         }
         fall_power (fp_clock_energy) {
-          values ( "0.0117102, 0.0116593, 0.0116178, 0.0116474, 0.0117082" );
+          values ( "0.0113674, 0.0113193, 0.0112799, 0.0113157, 0.011386" );
         }
       }
       internal_power () {
@@ -214,32 +214,32 @@ library (finch_pulse_tt_1p20V_27C) {
           values ( "0" );
         }
         fall_power (fp_clock_energy) {
-          values ( "0.0117845, 0.0117251, 0.0116784, 0.0117094, 0.0117647" );
+          values ( "0.0114327, 0.0113792, 0.0113334, 0.0113697, 0.0114418" );
         }
       }
     }
     pin (D) {
       direction : input;
       nextstate_type : data;
-      capacitance : 0.00357075;
-      rise_capacitance : 0.00358605;
-      fall_capacitance : 0.00355544;
+      capacitance : 0.00367009;
+      rise_capacitance : 0.00368547;
+      fall_capacitance : 0.0036547;
       max_transition : 1.263;
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
         rise_constraint (fp_constraint) {
           values ( \
-            "-0.0366771, -0.0713577, -0.130515", \
-            "0.0577156, 0.020379, -0.0436618", \
-            "0.549359, 0.449865, 0.308702" \
+            "-0.0366462, -0.0710955, -0.130089", \
+            "0.0599055, 0.0220373, -0.0415983", \
+            "0.56103, 0.460051, 0.317251" \
           );
         }
         fall_constraint (fp_constraint) {
           values ( \
-            "0.0236639, -0.00943337, -0.0695248", \
-            "0.135944, 0.100742, 0.0380063", \
-            "0.342153, 0.304382, 0.23349" \
+            "0.025993, -0.00701464, -0.065091", \
+            "0.137401, 0.102111, 0.0416027", \
+            "0.33775, 0.29856, 0.230365" \
           );
         }
       }
@@ -248,25 +248,25 @@ library (finch_pulse_tt_1p20V_27C) {
         timing_type : hold_rising;
         rise_constraint (fp_constraint) {
           values ( \
-            "0.30625, 0.33825, 0.38425", \
-            "0.23425, 0.26025, 0.30525", \
-            "0.261464, 0.265881, 0.270805" \
+            "0.30625, 0.33225, 0.38025", \
+            "0.23425, 0.25425, 0.30125", \
+            "0.218648, 0.223618, 0.234846" \
           );
         }
         fall_constraint (fp_constraint) {
           values ( \
-            "0.243666, 0.265847, 0.313847", \
-            "0.219878, 0.246654, 0.29377", \
-            "0.725381, 0.698047, 0.691262" \
+            "0.25, 0.27104, 0.31304", \
+            "0.21743, 0.244919, 0.290854", \
+            "0.730239, 0.700992, 0.691351" \
           );
         }
       }
       internal_power () {
         rise_power (fp_data_energy) {
-          values ( "0.00198549, 0.0020317, 0.00236018, 0.00291645, 0.00420824" );
+          values ( "0.00212641, 0.00206635, 0.00232944, 0.0028622, 0.00414204" );
         }
         fall_power (fp_data_energy) {
-          values ( "0.00643146, 0.00626214, 0.00637965, 0.00664388, 0.00736647" );
+          values ( "0.0064024, 0.00619863, 0.00630573, 0.00656426, 0.0072849" );
         }
       }
     }
