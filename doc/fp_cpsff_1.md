@@ -51,18 +51,18 @@ The placer chooses the column order from the netlist. An nMOS and a pMOS with th
 
 The drawn order, from left to right, is XO, XL1, I1, XL2, N2, N1 under P2, XN5, P1, N3, N4 and the chain as XC1, XC5, XC2, XC4, XC3. The clocked pair sits between the data devices and the chain, so CLK reaches N3 and XC1 side by side and CLKDB runs from XC5 back to N4 over two columns. The chain is folded, which keeps every chain net within two columns of its driver. Devices on a common diffusion net share it, and three diffusion breaks widen the cell.
 
-| figure | order written in the recipe | order found by the search |
-|---|---|---|
-| width | 13.92 um (29 sites) | 12.00 um (25 sites) |
-| area | 52.62 um2 | 45.36 um2 |
-| wiring (fp_cpsff_1.wiring_fF) | 14.91 fF | 14.15 fF |
-| energy all zero, tt | 27.30 fJ | 23.54 fJ |
-| ratio_idle | 1.011 | 0.872 |
-| ratio_25 | 0.976 | 0.873 |
+| figure | order written in the recipe | order found by the search | the same order with less Metal2 |
+|---|---|---|---|
+| width | 13.92 um (29 sites) | 12.00 um (25 sites) | 12.00 um (25 sites) |
+| area | 52.62 um2 | 45.36 um2 | 45.36 um2 |
+| wiring (fp_cpsff_1.wiring_fF) | 14.91 fF | 14.15 fF | 13.16 fF |
+| energy all zero, tt | 27.30 fJ | 23.54 fJ | 23.08 fJ |
+| ratio_idle | 1.011 | 0.872 | 0.856 |
+| ratio_25 | 0.976 | 0.873 | 0.850 |
 
-The first column is the cell of the commit "fp_cpsff_1 with the conditional discharge, its energy bench and two planted faults" (P1 0.45 by 1.30 um, XC4P 0.40 um, three column orders written in the recipe), and the second the cell of the commit "Placer that finds the column order; fp_cpsff_1 compacted and its chain sized again", both from `signoff run signoff/finch_pulse.toml` on their commit. The width aimed at was 21 sites and the wiring 8 fF, and neither is reached. Sixteen gate positions at the contacted pitch of 0.51 um, the long gates of XC4P, XL2 and P1 and the three breaks come to 25 sites. Five chain inverters cannot all share diffusion, because the output of one is only the gate of the next. The wiring fell by 0.8 fF only: each inverter output still joins an nMOS and a pMOS contact strip across the cell, and the chain nets carry 1.0 to 1.5 fF each, against 0.89 fF for all of sg13g2_inv_1. The energy fell by more than the wiring, because P1 is now short and its gate area no longer loads X.
+The first column is the cell of the commit "fp_cpsff_1 with the conditional discharge, its energy bench and two planted faults" (P1 0.45 by 1.30 um, XC4P 0.40 um, three column orders written in the recipe), and the second the cell of the commit "Placer that finds the column order; fp_cpsff_1 compacted and its chain sized again". The third is the cell as it now stands, drawn by the router that moves Metal2 back onto Metal1 (Metal2), from the commit "Pending: the wiring figure of the layout with less Metal2, and the Metal2 length that misses 5 um". Each column is from `signoff run signoff/finch_pulse.toml` on its commit. The width aimed at was 21 sites and the wiring 8 fF, and neither is reached. Sixteen gate positions at the contacted pitch of 0.51 um, the long gates of XC4P, XL2 and P1 and the three breaks come to 25 sites. Five chain inverters cannot all share diffusion, because the output of one is only the gate of the next. The search took 0.8 fF off the wiring and the shorter Metal2 another 1.0 fF, but each inverter output still joins an nMOS and a pMOS contact strip across the cell, and the chain nets carry 1.0 to 1.5 fF each, against 0.89 fF for all of sg13g2_inv_1. From the first column to the second the energy fell by more than the wiring, because P1 is now short and its gate area no longer loads X.
 
-`make sweep` draws the cell at every XC4P length from 0.35 to 1.00 um in steps of 0.05 um. On this commit every length routed, 0.35 to 0.55 um at 12.00 um wide, 0.60 to 0.80 um at 12.96 um and 0.85 to 1.00 um at 12.48 um. CI runs the two ends of the sweep as ctest cases (cellgen.xc4p_350n and cellgen.xc4p_1000n), not the whole sweep, which took 107 s on six cores.
+`make sweep` draws the cell at every XC4P length from 0.35 to 1.00 um in steps of 0.05 um. On the commit of the second column every length routed, 0.35 to 0.55 um at 12.00 um wide, 0.60 to 0.80 um at 12.96 um and 0.85 to 1.00 um at 12.48 um. CI runs the two ends of the sweep as ctest cases (cellgen.xc4p_350n and cellgen.xc4p_1000n), not the whole sweep, which took 107 s on six cores.
 
 ### Metal2
 
@@ -95,13 +95,13 @@ Any order of the five chain inverters needs at least four such crossings, becaus
 
 ### Pulse chain
 
-The chain has five inverters (k = 2). The pulse has to cover the capture. A rising capture runs from the CLK edge through the discharge of X, the rise of S, the fall of SB below 10% of VDD and the output inverter to Q. A falling capture runs through N2 into the clocked pair, the fall of S, the rise of SB and the output inverter. Both are slowest at -40 C with a 0.3 ns clock slew, where N3 conducts only as CLK climbs. On the extracted cell the later of the two takes 324 ps at tt, 498 ps at ss and 417 ps at sf there, and the falling capture is the later one at most points.
+The chain has five inverters (k = 2). The pulse has to cover the capture. A rising capture runs from the CLK edge through the discharge of X, the rise of S, the fall of SB below 10% of VDD and the output inverter to Q. A falling capture runs through N2 into the clocked pair, the fall of S, the rise of SB and the output inverter. Both are slowest at -40 C with a 0.3 ns clock slew, where N3 conducts only as CLK climbs. On the extracted cell the later of the two takes 306 ps at tt, 466 ps at ss and 399 ps at sf there (Results). The falling capture is the later one at ss and the rising one at sf, and at tt the two lie within 5 ps of each other.
 
-The chain is sized on the extracted netlist, not on the schematic. Its devices are the smallest of the cell, and the wiring that the generator draws adds about as much capacitance to every chain net as the gates it drives, so the schematic alone misses the capture margin row at -40 C with a 0.3 ns slew. On the compacted cell with XC4P at 0.40 um the least margin was 19.6% (tt, -40 C, 0.3 ns). XC4P was therefore lengthened to 0.45 um, which gives a least margin of 23.2% at the same point. At 0.50 um the least margin was 26.2%, with a pulse that much longer and a hold window to match, so 0.45 um is kept. These trials drew, extracted and simulated the cell with `signoff extract` and `signoff sim` on a copy of the project at each length.
+The chain is sized on the extracted netlist, not on the schematic. Its devices are the smallest of the cell, and the wiring that the generator draws adds about as much capacitance to every chain net as the gates it drives, so the schematic alone misses the capture margin row at -40 C with a 0.3 ns slew. The length of XC4P was chosen on the compacted cell of the commit "Placer that finds the column order; fp_cpsff_1 compacted and its chain sized again", before the router moved Metal2 back onto Metal1. On that layout the least margin was 19.6% (tt, -40 C, 0.3 ns) with XC4P at 0.40 um. XC4P was therefore lengthened to 0.45 um, which gave a least margin of 23.2% at the same point. At 0.50 um the least margin was 26.2%, with a pulse that much longer and a hold window to match, so 0.45 um was kept. These trials drew, extracted and simulated the cell with `signoff extract` and `signoff sim` on a copy of the project at each length. On the layout with less Metal2 the least margin at 0.45 um is 26.5% at the same point (Results).
 
 Only the pull-up of XC4 is long. It lies in the path that ends the pulse (CLK rising, CLKD1 falling, CLKD2 rising, CLKD3 falling, CLKD4 rising, CLKDB falling), while the devices that re-arm the chain after CLK falls stay short and small. A long pMOS gives the same delay as a long nMOS of about twice the gate area, so it costs less switched charge per cycle. XC5 is short so that CLKDB falls sharply, which keeps the end of the pulse well defined.
 
-Long-channel devices slow down more with temperature than the short-channel capture path does. The pulse is therefore 9.5% (sf, 0.3 ns) to 24.1% (tt, 20 ps) longer at 125 C than at -40 C, and the margin is lowest at -40 C.
+Long-channel devices slow down more with temperature than the short-channel capture path does. The pulse is therefore 9.4% (sf, 0.3 ns) to 24.1% (tt, 20 ps) longer at 125 C than at -40 C, and the margin is lowest at -40 C.
 
 XC1 is small (0.15 and 0.30 um) because its gates load the CLK pin. Its pMOS is twice as wide as its nMOS, and the higher switching point lengthens the pulse on a slow clock edge, in step with the later turn-on of N3.
 
@@ -111,9 +111,9 @@ X has to fall below 7.5% of VDD with the evaluation path held on and must be res
 
 P1 is 0.15 by 0.43 um, about the W/L of the 0.45 by 1.30 um device that the cell had before the compaction (0.35 against 0.35) in a third of the length. Against the four-high stack of XN5, N1, N3 and N4, X settles at 3.94% to 6.12% of VDD over the corners and temperatures, highest at sf -40 C. Four times wider, P1 holds X at 19.1% to 36.7%. XN5 has the width of N1, so that the stack loses as little strength as a fourth device allows.
 
-XN5 also shortens the restore. The discharge ends as soon as SB has fallen, so X bottoms at 0% to 3.5% of VDD instead of being held low to the end of the pulse, and P1 restores it within 0.16 ns at the slowest point, against the 2.0 ns of the specification.
+XN5 also shortens the restore. The discharge ends as soon as SB has fallen, so X bottoms at 0.2% to 3.9% of VDD instead of being held low to the end of the pulse, and P1 restores it within 0.14 ns at the slowest point, against the 2.0 ns of the specification.
 
-The long P1 had also served as capacitance on X. After a capture of 0, Z and TAIL are left at ground. When D then rises while CLK is still high, N1 shares the charge of X and W with Z and TAIL, and X drops. If X drops far enough, P2 turns on and pushes S up outside the pulse. W is charged through XN5 while SB is high, so the drop is smaller than with the three-high stack of the first drawn cell, which read 18.4% at tt 125 C (signoff run of the commit "Size the pulse chain of fp_cpsff_1 on the extracted cell"). With the long P1 and XN5, S rose by 6.9% to 10.7% of VDD. With the short P1 it rises by 9.5% to 11.8% (s_bump_pct of the pulse bench, highest at ss 125 C), and Q held in every run. The short P1 is kept because it saves 0.9 um of cell width and the gate charge that X carried on every capture, and the conditional device keeps the disturbance near its earlier level. No row of the specification bounds this figure.
+The long P1 had also served as capacitance on X. After a capture of 0, Z and TAIL are left at ground. When D then rises while CLK is still high, N1 shares the charge of X and W with Z and TAIL, and X drops. If X drops far enough, P2 turns on and pushes S up outside the pulse. W is charged through XN5 while SB is high, so the drop is smaller than with the three-high stack of the first drawn cell, which read 18.4% at tt 125 C (signoff run of the commit "Size the pulse chain of fp_cpsff_1 on the extracted cell"). With the long P1 and XN5, S rose by 6.9% to 10.7% of VDD (the cell of the commit "fp_cpsff_1 with the conditional discharge, its energy bench and two planted faults"). With the short P1 it rises by 9.9% to 11.9% (s_bump_pct of the pulse bench, highest at sf 125 C), and Q held in every run. The short P1 is kept because it saves 0.9 um of cell width and the gate charge that X carried on every capture, and the conditional device keeps the disturbance near its earlier level. No row of the specification bounds this figure.
 
 ### Stack and CLK capacitance
 
@@ -125,69 +125,69 @@ P2 and N2 are 0.74 um. P2 must overcome XL2N, and N2 must overcome XL2P through 
 
 ## Results
 
-Every figure below is for the extracted cell, from `signoff run signoff/finch_pulse.toml` on the commit "Placer that finds the column order; fp_cpsff_1 compacted and its chain sized again". The pulse widths, capture times, X levels and S disturbances are read from the run logs of the pulse and keeper benches in that run, which cover every temperature and clock slew that the specification rows name. `signoff sim signoff/finch_pulse.toml pulse_cpsff_1 keeper_cpsff_1 --corner CORNER` prints the same figures for one corner. t_rise and t_fall are measured from the CLK edge, and the margin is the lesser of the two margins.
+Every figure below is for the extracted cell, from `signoff run signoff/finch_pulse.toml` on the commit "Pending: the wiring figure of the layout with less Metal2, and the Metal2 length that misses 5 um", whose layout is the third column of the Layout table. The pulse widths, capture times, X levels and S disturbances are read from the run logs of the pulse and keeper benches in that run, which cover every temperature and clock slew that the specification rows name. `signoff sim signoff/finch_pulse.toml pulse_cpsff_1 keeper_cpsff_1 --corner CORNER` prints the same figures for one corner. t_rise and t_fall are measured from the CLK edge, and the margin is the lesser of the two margins.
 
 | corner | temp (C) | clk_slew | pw (ps) | t_rise (ps) | t_fall (ps) | margin (%) | S bump (% of VDD) |
 |---|---|---|---|---|---|---|---|
-| tt | -40 | 20p | 335.5 | 213.1 | 214.1 | 36.2 | 9.5 |
-| tt | -40 | 300p | 422.2 | 319.5 | 324.1 | 23.2 | 9.5 |
-| tt | 125 | 20p | 416.4 | 215.0 | 218.0 | 47.6 | 10.9 |
-| tt | 125 | 300p | 483.8 | 289.5 | 300.2 | 37.9 | 10.9 |
-| ss | -40 | 20p | 555.1 | 351.2 | 363.1 | 34.6 | 10.4 |
-| ss | -40 | 300p | 692.0 | 485.8 | 498.4 | 28.0 | 10.4 |
-| ss | 125 | 20p | 655.5 | 327.7 | 341.8 | 47.8 | 11.8 |
-| ss | 125 | 300p | 767.1 | 436.3 | 452.9 | 40.9 | 11.8 |
-| sf | -40 | 20p | 429.0 | 287.2 | 285.8 | 33.1 | 9.8 |
-| sf | -40 | 300p | 552.1 | 416.4 | 417.0 | 24.5 | 9.8 |
-| sf | 125 | 20p | 505.8 | 269.5 | 270.8 | 46.4 | 11.7 |
-| sf | 125 | 300p | 604.8 | 369.6 | 375.8 | 37.8 | 11.7 |
+| tt | -40 | 20p | 330.3 | 199.6 | 196.3 | 39.6 | 10.0 |
+| tt | -40 | 300p | 415.9 | 305.7 | 305.2 | 26.5 | 10.0 |
+| tt | 125 | 20p | 410.0 | 202.4 | 200.2 | 50.6 | 11.5 |
+| tt | 125 | 300p | 476.3 | 276.2 | 280.4 | 41.1 | 11.5 |
+| ss | -40 | 20p | 546.7 | 326.2 | 330.4 | 39.6 | 10.3 |
+| ss | -40 | 300p | 683.0 | 460.5 | 466.1 | 31.8 | 10.3 |
+| ss | 125 | 20p | 645.2 | 307.0 | 312.6 | 51.6 | 11.9 |
+| ss | 125 | 300p | 756.0 | 415.2 | 423.5 | 44.0 | 11.9 |
+| sf | -40 | 20p | 422.3 | 270.0 | 260.4 | 36.1 | 9.9 |
+| sf | -40 | 300p | 544.5 | 399.1 | 391.9 | 26.7 | 9.9 |
+| sf | 125 | 20p | 497.8 | 254.4 | 247.8 | 48.9 | 11.9 |
+| sf | 125 | 300p | 595.7 | 354.1 | 352.1 | 40.6 | 11.9 |
 
 | corner | temp (C) | x_low (% of VDD) | restore (ns) | QH (% of VDD) |
 |---|---|---|---|---|
-| tt | -40 | 5.23 | 0.090 | 6.0e-07 |
-| tt | 125 | 4.46 | 0.155 | 3.0e-04 |
-| ss | -40 | 4.83 | 0.089 | 1.0e-07 |
-| ss | 125 | 3.94 | 0.163 | 6.0e-05 |
-| sf | -40 | 6.12 | 0.085 | 8.1e-07 |
-| sf | 125 | 5.13 | 0.140 | 8.9e-04 |
+| tt | -40 | 5.23 | 0.079 | 6.0e-07 |
+| tt | 125 | 4.46 | 0.142 | 3.0e-04 |
+| ss | -40 | 4.83 | 0.070 | 1.0e-07 |
+| ss | 125 | 3.94 | 0.144 | 6.0e-05 |
+| sf | -40 | 6.12 | 0.071 | 8.1e-07 |
+| sf | 125 | 5.13 | 0.125 | 8.9e-04 |
 
-Every run captured both edges. The least margin is 23.2% (tt, -40 C, 0.3 ns), the highest X level 6.12% (sf, -40 C) and the longest restore 0.16 ns (ss, 125 C), against limits of 20%, 7.5% and 2.0 ns. The same run passes drc, abutment (27 junctions in 9 rows), lvs (25 devices and 5 ports), pex (14.15 fF of wiring), lef and original for the cell.
+Every run captured both edges. The least margin is 26.5% (tt, -40 C, 0.3 ns), the highest X level 6.12% (sf, -40 C) and the longest restore 0.14 ns (ss, 125 C), against limits of 20%, 7.5% and 2.0 ns. x_low and QH are operating points, which the wiring capacitance does not move, so they read as on the layout before. The same run passes drc, abutment (27 junctions in 9 rows), lvs (25 devices and 5 ports), pex (13.16 fF of wiring), lef and original for the cell.
 
 ### Energy against sg13g2_dfrbp_1
 
-benches/energy_cpsff_1.sp runs the cell and sg13g2_dfrbp_1 side by side at tt 27 C and 250 MHz. Q of each drives one sg13g2_inv_1, which drives fourteen more (FO14). CLK and D come from sg13g2_buf_2 cells, and every cell, driver and load has a supply of its own. The energy of a flip-flop per cycle is the charge from its own VDD times VDD, plus the CLK and D pin share, which is the energy of its two drivers less that of two unloaded drivers fed from the same sources. Each pattern runs 16 cycles after two settling cycles, with a 20 ps largest step. signoff gives the bench the kit's cells extracted from the kit's layout by the same Magic deck as fp_cpsff_1. The extracted figures are from the signoff run named above, and the schematic columns from `signoff sim signoff/finch_pulse.toml energy_cpsff_1 --corner tt --schematic` on the same commit.
+benches/energy_cpsff_1.sp runs the cell and sg13g2_dfrbp_1 side by side at tt 27 C and 250 MHz. Q of each drives one sg13g2_inv_1, which drives fourteen more (FO14). CLK and D come from sg13g2_buf_2 cells, and every cell, driver and load has a supply of its own. The energy of a flip-flop per cycle is the charge from its own VDD times VDD, plus the CLK and D pin share, which is the energy of its two drivers less that of two unloaded drivers fed from the same sources. Each pattern runs 16 cycles after two settling cycles, with a 20 ps largest step. signoff gives the bench the kit's cells extracted from the kit's layout by the same Magic deck as fp_cpsff_1. The extracted figures are from the signoff run named above, and the schematic columns from `signoff sim signoff/finch_pulse.toml energy_cpsff_1 --corner tt --schematic` on the same commit, where they read as on the commits before because the schematic did not change.
 
 | pattern | fp_cpsff_1 (fJ) | sg13g2_dfrbp_1 (fJ) | ratio | fp_cpsff_1, schematic (fJ) | sg13g2_dfrbp_1, schematic (fJ) |
 |---|---|---|---|---|---|
-| all zero | 23.54 | 27.01 | 0.871 | 14.68 | 25.71 |
-| all one | 23.75 | 27.24 | 0.872 | 14.89 | 25.87 |
-| 25% | 31.42 | 36.00 | 0.873 | 20.91 | 33.85 |
-| 50% | 39.19 | 44.87 | 0.873 | 27.00 | 41.87 |
-| 100% | 54.71 | 62.59 | 0.874 | 39.20 | 57.94 |
-| CLK pin share, D low | 3.95 | 5.06 | 0.780 | 2.89 | 5.84 |
-| CLK to Q, Q rising (ps) | 209.7 | 170.0 | | 174.8 | 191.7 |
+| all zero | 23.08 | 27.01 | 0.855 | 14.68 | 25.71 |
+| all one | 23.32 | 27.24 | 0.856 | 14.89 | 25.87 |
+| 25% | 30.60 | 36.02 | 0.850 | 20.91 | 33.85 |
+| 50% | 37.99 | 44.90 | 0.846 | 27.00 | 41.87 |
+| 100% | 52.76 | 62.65 | 0.842 | 39.20 | 57.94 |
+| CLK pin share, D low | 3.90 | 5.06 | 0.770 | 2.89 | 5.84 |
+| CLK to Q, Q rising (ps) | 197.9 | 170.0 | | 174.8 | 191.7 |
 
-With D held high the cell draws 1.009 times its D-low energy, which the project's own row cpsff_1_energy_high_over_low holds to at most 1.05. ratio_idle is 0.872 and ratio_25 is 0.873, so the cell still misses both stretch rows of the specification (at most 0.8), while the schematic alone reads 0.575 and 0.618. The difference is the wiring that the generator draws: each chain net carries 1.0 to 1.5 fF, switched on every clock edge whatever the data. The CLK to Q delay is measured at the first edge of the 100% pattern, from CLK to Q through 50% of VDD at the pins of each flip-flop.
+With D held high the cell draws 1.010 times its D-low energy, which the project's own row cpsff_1_energy_high_over_low holds to at most 1.05. ratio_idle is 0.856 and ratio_25 is 0.850, so the cell still misses both stretch rows of the specification (at most 0.8), while the schematic alone reads 0.575 and 0.618. The difference is the wiring that the generator draws: each chain net carries 1.0 to 1.5 fF, switched on every clock edge whatever the data. The CLK to Q delay is measured at the first edge of the 100% pattern, from CLK to Q through 50% of VDD at the pins of each flip-flop.
 
 ### Timing against sg13g2_dfrbp_1
 
-The cell's Liberty is written by the project's characteriser on the extracted cell (doc/characterisation.md). The figures below are read from lib/tt_1p20V_27C and lib/ss_1p08V_125C as committed with the characteriser, and the kit's from its typ_1p20V_25C and slow_1p08V_125C Liberty files. Delays are at a 0.05 ns clock slew and a 0.01 pF load, constraints at a 0.0186 ns data slew and a 0.05 ns clock slew, and pulse widths at a 0.05 ns clock slew. Where the index has no such point, the value is interpolated linearly between its neighbours (bilinearly for tables of two axes).
+The cell's Liberty is written by the project's characteriser on the extracted cell (doc/characterisation.md). The figures below are read from lib/tt_1p20V_27C and lib/ss_1p08V_125C as written again for the layout with less Metal2 (commit "Views written again for the layout with less Metal2; the views stage prints the Metal2 length"), which `make all` on the commit named above gives again unchanged, and the kit's from its typ_1p20V_25C and slow_1p08V_125C Liberty files. Delays are at a 0.05 ns clock slew and a 0.01 pF load, constraints at a 0.0186 ns data slew and a 0.05 ns clock slew, and pulse widths at a 0.05 ns clock slew. Where the index has no such point, the value is interpolated linearly between its neighbours (bilinearly for tables of two axes).
 
 | figure | fp_cpsff_1 tt | sg13g2_dfrbp_1 tt | fp_cpsff_1 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|
-| CLK to Q, Q rising (ns) | 0.251 | 0.229 | 0.389 | 0.348 |
-| CLK to Q, Q falling (ns) | 0.267 | 0.208 | 0.423 | 0.321 |
+| CLK to Q, Q rising (ns) | 0.238 | 0.229 | 0.369 | 0.348 |
+| CLK to Q, Q falling (ns) | 0.248 | 0.208 | 0.392 | 0.321 |
 | setup, D rising (ns) | -0.050 | 0.108 | -0.072 | 0.182 |
-| setup, D falling (ns) | 0.011 | 0.107 | 0.027 | 0.172 |
-| hold, D rising (ns) | 0.319 | -0.053 | 0.574 | -0.088 |
-| hold, D falling (ns) | 0.252 | -0.025 | 0.435 | -0.037 |
-| minimum pulse width, CLK high (ns) | 0.144 | 0.159 | 0.213 | 0.219 |
-| minimum pulse width, CLK low (ns) | 0.198 | 0.177 | 0.332 | 0.255 |
-| min_period (ns) | 0.393 | none | 0.568 | none |
-| CLK capacitance (fF) | 2.58 | 2.80 | 2.51 | 2.61 |
-| D capacitance (fF) | 3.57 | 1.55 | 3.53 | 1.46 |
+| setup, D falling (ns) | 0.013 | 0.107 | 0.030 | 0.172 |
+| hold, D rising (ns) | 0.316 | -0.053 | 0.569 | -0.088 |
+| hold, D falling (ns) | 0.258 | -0.025 | 0.443 | -0.037 |
+| minimum pulse width, CLK high (ns) | 0.134 | 0.159 | 0.193 | 0.219 |
+| minimum pulse width, CLK low (ns) | 0.195 | 0.177 | 0.327 | 0.255 |
+| min_period (ns) | 0.371 | none | 0.539 | none |
+| CLK capacitance (fF) | 2.55 | 2.80 | 2.48 | 2.61 |
+| D capacitance (fF) | 3.67 | 1.55 | 3.63 | 1.46 |
 
-The pulsed cell trades hold for setup: data may arrive up to 50 ps after the clock edge, but must stay until the pulse has closed, about 0.25 to 0.32 ns at tt. Two of these cells connected Q to D with no logic between them therefore race, and the block's hold repair must place delay in front of every pulsed endpoint. The D pin drives both XN1 and the inverter to DB, so its capacitance is more than twice the kit cell's. signoff's arcs check passes every table of the cell at tt and ss within 5% or 2 ps of its own ngspice runs, and the cell works at each setup, hold and pulse width and is disturbed 30% short of it.
+The pulsed cell trades hold for setup: data may arrive up to 50 ps after the clock edge, but must stay until the pulse has closed, about 0.26 to 0.32 ns at tt. Two of these cells connected Q to D with no logic between them therefore race, and the block's hold repair must place delay in front of every pulsed endpoint. The D pin drives both XN1 and the inverter to DB, so its capacitance is more than twice the kit cell's. In the signoff run named above, signoff's arcs check passes every table of the cell at tt and ss within 5% or 2 ps of its own ngspice runs, and the cell works at each setup, hold and pulse width and is disturbed 30% short of it.
 
 ### Race
 
@@ -203,17 +203,17 @@ Every figure is negative, so both stretch rows of the specification are missed a
 
 ## Planted faults
 
-All three faults are [[fault]] entries of signoff/finch_pulse.toml, and the faults check applies each patch to a copy of the project. For the first two it rebuilds the generator and the cell from scratch (`make fresh`), extracts the cell and runs the named row at tt, ss and sf, and their figures are from the signoff run named above. The later figures of wide_p1 are from `signoff run signoff/finch_pulse.toml --only spec,faults` on the commit that adds the preconditions of the pulse and keeper benches. For the third it builds the Liberty writer from scratch and writes both libraries again from the characterisation logs (`make fresh-lib`), with the result from `signoff run signoff/finch_pulse.toml --only liberty,faults` on the commit that adds the characteriser.
+All three faults are [[fault]] entries of signoff/finch_pulse.toml, and the faults check applies each patch to a copy of the project. For the first two it rebuilds the generator and the cell from scratch (`make fresh`), extracts the cell and runs the named row at tt, ss and sf. For the third it builds the Liberty writer from scratch and writes both libraries again from the characterisation logs (`make fresh-lib`). The results of all three are from the faults check of the signoff run named above (Results), and the figures behind them from the bench logs that it keeps for each fault.
 
 | fault | patch | row | result |
 |---|---|---|---|
-| stage_removed | tests/faults/stage_removed.patch: XC3 and XC4 removed from the schematic, XC5 driven from CLKD2, and the recipe given the drawn column order less those two columns | cpsff_1_capture_margin | fails at all 12 points, from -181.2% (sf, -40 C, 20 ps) to -57.9% (ss, 125 C, 0.3 ns); the pulse at ss 125 C is 197 ps at 20 ps and 307 ps at 0.3 ns, against captures of 372 ps and 486 ps |
-| wide_p1 | tests/faults/wide_p1.patch: XP1 0.60 um wide in two fingers of 0.30 um | cpsff_1_x_discharge | fails at all 6 points, from 19.1% to 36.7% of VDD (sf, -40 C). Since the keeper bench checks that xdut captures (Benches), it reads 19.1% to 25.2% at 125 C and at tt -40 C, and 100% at ss and sf -40 C, where xdut no longer captures the 1 |
+| stage_removed | tests/faults/stage_removed.patch: XC3 and XC4 removed from the schematic, XC5 driven from CLKD2, and the recipe given the drawn column order less those two columns | cpsff_1_capture_margin | fails at all 12 points, from -105.6% (sf, -40 C, 20 ps) to -41.1% (ss, 125 C, 0.3 ns). The pulse at ss 125 C is 197 ps at 20 ps and 307 ps at 0.3 ns, against captures of 323 ps and 435 ps |
+| wide_p1 | tests/faults/wide_p1.patch: XP1 0.60 um wide in two fingers of 0.30 um | cpsff_1_x_discharge | fails at all 6 points. X settles at 19.1% to 36.7% of VDD (x_op_pct, highest at sf -40 C). Since the keeper bench checks that xdut captures (Benches), the row reads 19.1% to 25.2% at 125 C and at tt -40 C, and 100% at ss and sf -40 C, where xdut no longer captures the 1 |
 | ss_table_relabelled | tests/faults/ss_table_relabelled.patch: the Liberty writer states -40 C as the nominal temperature and operating condition of the ss library, whose tables are those of 125 C | liberty, ss/conditions | fails: "finch_pulse_ss_1p08V_125C.lib states temperature -40, and the corner has 125" |
 
 The stage-removal patch gives its recipe a fixed column order, because none of the six orders that the search found for the shorter chain routed. The widened P1 is drawn in two fingers for the same reason: a single 0.60 um finger left no searched order that routed.
 
-The chain is not uniform, because XC4P carries much of its delay, so the stage-removal patch names the pair it removes. Removing the outer pair XC1 and XC2 instead (XC3 then driven by CLK) takes less of the pulse away. That variant is kept as tests/cases/cellgen/outer_pair.spice with the searched recipe tests/cases/cellgen/outer_pair.recipe, which ctest draws as cellgen.outer_pair (10.56 um wide). Drawn from these files on the commit named above, extracted by `signoff extract` and run with the pulse bench through `signoff sim` at tt, ss and sf on a copy of the project, it missed the capture margin row at -40 C at every corner and slew (least 8.1% at tt with 0.3 ns) and held it at 125 C (least 27.2% at sf with 0.3 ns, 29.4% at ss with 0.3 ns). The outer pair would therefore also be caught by the row, though not at ss 125 C.
+The chain is not uniform, because XC4P carries much of its delay, so the stage-removal patch names the pair it removes. Removing the outer pair XC1 and XC2 instead (XC3 then driven by CLK) takes less of the pulse away. That variant is kept as tests/cases/cellgen/outer_pair.spice with the searched recipe tests/cases/cellgen/outer_pair.recipe, which ctest draws as cellgen.outer_pair (10.56 um wide). Drawn from these files on the commit "Placer that finds the column order; fp_cpsff_1 compacted and its chain sized again", before the router moved Metal2 back onto Metal1, extracted by `signoff extract` and run with the pulse bench through `signoff sim` at tt, ss and sf on a copy of the project, it missed the capture margin row at -40 C at every corner and slew (least 8.1% at tt with 0.3 ns) and held it at 125 C (least 27.2% at sf with 0.3 ns, 29.4% at ss with 0.3 ns). The outer pair would therefore also be caught by the row, though not at ss 125 C.
 
 ## Benches
 
@@ -252,7 +252,7 @@ Each of the three figures is read only where its conditions hold, and reads 100 
 
 xdut has stored and captured when its Q is below 50% of VDD at the start of the clock ramp at 5 ns and above 50% 20 ps before the end of the run. A low QH shows that the SB force holds the latch only where Q can rise at all, which xdut shows. X of xhold below half the supply shows that the forced CLKDB and SB have turned the evaluation path on. The project's own row cpsff_1_hold_forced holds qh_pct below 10% of VDD, because a force on a net that the layout does not label connects to nothing and leaves the latch free. The restore is timed only after a full discharge, to the 7.5% bar of the row cpsff_1_x_discharge, because X restores sooner from a partial one, which would favour P1. A rise through 90% before the pulse has ended is not the restore that the row defines, and as a negative time it would meet the lone maximum by its sign alone. The results of .meas do not reach the control section, so Q of xdut is measured there a second time (q_before, q_after) for x_low_pct and qh_pct. The flags and times that the bench also prints (stored, pulsed, emptied, clk_edge, pulse_end, x_discharged, x_high, q_start, q_end) are as measured.
 
-On the extracted cell every condition of both benches holds at all 18 points, and every figure that the benches printed before the conditions were added is unchanged (`signoff sim signoff/finch_pulse.toml pulse_cpsff_1 keeper_cpsff_1 --corner tt,ss,sf` on the commit that adds them and on its parent). The lowest X of the rising capture is at most 3.5% of VDD against the 50% of x_fell. In the keeper bench X reaches 7.5% of VDD 132 to 202 ps after the CLK edge, the pulse ends 335 to 655 ps after it, and X crosses 90% 85 to 163 ps after the pulse end.
+On the extracted cell every condition of both benches holds at all 18 points, and every figure that the benches printed before the conditions were added is unchanged (`signoff sim signoff/finch_pulse.toml pulse_cpsff_1 keeper_cpsff_1 --corner tt,ss,sf` on the commit that adds them and on its parent). Every condition also holds at all 18 points of the signoff run named in Results, on the layout with less Metal2. There the lowest X of the rising capture is at most 3.9% of VDD against the 50% of x_fell. In the keeper bench X reaches 7.5% of VDD 129 to 199 ps after the CLK edge, the pulse ends 330 to 645 ps after it, and X crosses 90% 70 to 144 ps after the pulse end.
 
 tests/test_benches.py runs both benches on behavioural stand-ins whose figures are known in advance. tests/cases/standin_pulse.spice and tests/cases/standin_keeper.spice set each crossing and level directly, and the tests place every condition above just inside and just outside its limit: X at 49% and 51% of VDD, CLKDB falling 5 ps before and after CLK rises and on either side of the start of the CLK fall, each watched node crossing 3 ps before and after CLK, the discharge level at 7.4% and 7.6%, the pulse ending 20 ps before and after X is back at 90%, Q of xdut rising on either side of each check, and QH and X of xhold at 49% and 51%. tests/cases/standin_cell.spice is a behavioural cell that both benches can run. With it working, every row of both benches passes. With store=0 (Q never follows D) or discharge=0 (X never falls, and S is set from D instead), every row fails. The schematic with the drain of XC2N moved to W, and the schematic with XC4P at 0.90 um, each run through both benches at tt 27 C with a 20 ps clock slew. The first fails all five rows, because CLKDB stays low and W is pulled to ground while CLK is low, so Q rises outside any pulse. The second fails cpsff_1_x_restore only, because in its keeper run X is back above 90% 5.5 ps before the pulse ends. It passes the other four, because the cell still captures with the longer pulse. The tests also recompute the pulse width, the capture times and the margins from pulse_cpsff_1.dat at tt 27 C with a 20 ps slew and at ss 125 C with a 0.3 ns slew, and compare the operating-point X level with the end of a 30 ns transient under the same forced inputs at tt 27 C and sf -40 C. With SB forced low on xhold, X must read above 95% of VDD, and with the SB force moved to a net the cell does not have, QH must read above 90%. Both of these read the operating point itself (x_op_pct and qh_op_pct, which the keeper bench prints beside its row figures), because under either change the row figures read 100 from their conditions alone.
 
