@@ -74,7 +74,7 @@ Setup, hold, pulse widths and the least period are found by a bracketed secant s
 
 Each search has a range. Setup runs from -1.0 to 0.9 ns and hold from -1.0 to 1.2 ns. Pulse widths run from 0.01 ns to 1.0 ns or the clock ramp plus 0.5 ns, whichever is longer, and the least period from 0.2 ns or 2.05 clock ramps to 2.5 ns or four clock ramps. The upper end of the width and period ranges is also the reference trial, so a wide pulse or long period reaches the rail at every clock slew. A search that passes at the least value of its range or fails at the greatest fails with that reason, also where it gets there on its last trial.
 
-Of the 88 searches of fp_cpsff_1 at tt and ss in the committed run, 61 ended before their sixth trial, on a bracket of 4 ps or less or on a figure near zero, and 7 more on their sixth trial with a bracket of 4 ps or less. 5 ended on the trial count with a bracket of 4 to 10 ps and 15 with a wider one, up to 256 ps. Most of the wide ones lie at the sharpest clock slew, which is the first row of each table and starts from no row before it, at the slowest data slew, or at the first pulse width and period points. Most of them are slopes, where the secant root stays close: at tt, setup with D rising at a 0.0186 ns clock and 1.263 ns data slew is written as 549.4 ps after a bracket of 205 ps, and the CLK to Q delay of that trial crosses its 10% limit near 533 ps.
+Of the 88 searches of fp_cpsff_1 at tt and ss in `make all` on the commit "Pending: the wiring figure of the layout with less Metal2, and the Metal2 length that misses 5 um", which wrote the committed lib/ files again unchanged, 61 ended before their sixth trial, on a bracket of 4 ps or less or on a figure near zero, and 6 more on their sixth trial with a bracket of 4 ps or less. 5 ended on the trial count with a bracket of 4 to 10 ps and 16 with a wider one, up to 256 ps. Most of the wide ones lie at the sharpest clock slew, which is the first row of each table and starts from no row before it, at the slowest data slew, or at the first pulse width and period points. Most of them are slopes, where the secant root stays close: at tt, setup with D rising at a 0.0186 ns clock and 1.263 ns data slew is written as 561.0 ps after a bracket of 215 ps, and the CLK to Q delay of that trial crosses its 10% limit near 544 ps (the same deck run at 10 ps steps of the data offset).
 
 ## Setup and hold
 
@@ -129,53 +129,53 @@ The kit library is the one in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib n
 
 The check fails on a file that cannot be read, a missing cell, pin, arc or table, an unparsed value, a point off a table's axes, a library with no _1 cell, and a corner with no kit library. It prints the kit library chosen for each library, then one row for each cell, library, arc and edge with the clock slew of the worst point, both transitions in ns, the ratio and the result, and exits non-zero on any failure. tests/test_drive.py runs it on made-up libraries in tests/cases/drive and on the committed lib/ files.
 
-The figures of fp_cpsff_1 are from `python3 tools/drive.py` on the lib/ files of commit 2e17bd1.
+The figures of fp_cpsff_1 are from `python3 tools/drive.py` on the lib/ files of the commit "Pending: the wiring figure of the layout with less Metal2, and the Metal2 length that misses 5 um", which hold the layout with less Metal2.
 
 | corner | edge | clock slew (ns) | fp_cpsff_1 (ns) | sg13g2_dfrbp_1 (ns) | ratio |
 |---|---|---|---|---|---|
 | tt | rise | 0.05 | 1.190 | 1.215 | 0.980 |
-| tt | fall | 0.1 | 0.905 | 0.907 | 0.997 |
+| tt | fall | 0.0186 | 0.905 | 0.907 | 0.998 |
 | ss | rise | 0.0186 | 1.848 | 1.874 | 0.986 |
-| ss | fall | 0.0186 | 1.497 | 1.499 | 0.999 |
+| ss | fall | 0.0186 | 1.498 | 1.499 | 0.999 |
 
-Both edges lie within 2.1% of the kit's, so the 1.2 limit leaves about 20% for the cell to lose before it fails. tests/test_char.py shows that the check catches the output nMOS (XON) at half its width. It copies build/extracted/fp_cpsff_1.spice, in which XON is the one nMOS whose gate is sb and whose other two terminals are Q and VSS, and halves its width. It then characterises the copy with `fpchar fp_cpsff_1 --netlist COPY --description char/library.toml --corners tt --only delay`, writes the Q transitions of the delay log into a copy of the committed tt library and requires the check to fail. This costs 25 ngspice runs and 11 to 16 CPU-s in the cell tests, depending on the load of the machine. The same steps run at any corner with `python tests/test_char.py CORNER` (the venv's Python, with FP_BUILD_DIR set), and the figures below are from that command at tt and ss at commit 2e17bd1.
+Both edges lie within 2.1% of the kit's, so the 1.2 limit leaves about 20% for the cell to lose before it fails. tests/test_char.py shows that the check catches the output nMOS (XON) at half its width. It copies build/extracted/fp_cpsff_1.spice, in which XON is the one nMOS whose gate is sb and whose other two terminals are Q and VSS, and halves its width. It then characterises the copy with `fpchar fp_cpsff_1 --netlist COPY --description char/library.toml --corners tt --only delay`, writes the Q transitions of the delay log into a copy of the committed tt library and requires the check to fail. This costs 25 ngspice runs, which took 11 to 16 CPU-s in the cell tests of commit 2e17bd1, depending on the load of the machine, and 9.8 CPU-s in those of the commit named above. The same steps run at any corner with `python tests/test_char.py CORNER` (the venv's Python, with FP_BUILD_DIR set), and the figures below are from that command at tt and ss on the commit named above.
 
 | XON at half width | edge | clock slew (ns) | fp_cpsff_1 (ns) | sg13g2_dfrbp_1 (ns) | ratio | result |
 |---|---|---|---|---|---|---|
 | tt | rise | 0.05 | 1.189 | 1.215 | 0.979 | pass |
-| tt | fall | 0.05 | 1.876 | 0.907 | 2.069 | fail |
+| tt | fall | 0.0186 | 1.876 | 0.907 | 2.069 | fail |
 | ss | rise | 0.0186 | 1.846 | 1.874 | 0.985 | pass |
 | ss | fall | 0.0186 | 3.159 | 1.499 | 2.107 | fail |
 
 ## Checks against second simulations
 
-tests/test_char.py runs after the Liberty is written (`make cell-tests`, with tests/test_race.py) and compares the committed kinds of figure with simulations of its own. The results below are from its run on the committed lib/ files.
+tests/test_char.py runs after the Liberty is written (`make cell-tests`, with tests/test_race.py) and compares the committed kinds of figure with simulations of its own. The results below are from its run on the committed lib/ files of the commit named under Output drive (`make cell-tests`, and tests/test_char.py again with `-o log_cli=true --log-cli-level=INFO` for the figures that it logs).
 
 | figure | second simulation | result |
 |---|---|---|
 | ramp of a written deck | the 20% to 80% time of CLK and D, measured in ngspice | equal to the slew asked for, within 0.5% |
-| 10 ps step of a search trial | the same setup trial at a 1 ps step | 287.41 ps against 286.98 ps of CLK to Q |
-| setup, D rising, 0.3 ns data and 0.1 ns clock slew | an own deck swept at 2 ps steps around the value | 20.38 ps against a change at 21.38 ps |
-| hold, D rising, same point | the same | 260.25 ps against a change at 259.25 ps |
-| CLK capacitance | the CLK pin share of benches/energy_cpsff_1.sp | 3.71 fJ a cycle (2.58 fF times VDD squared) against 4.08 fJ, within the 20% allowed |
-| min_period at tt | an own deck with alternating data at 0.1 ns clock slew | passes 3% above 392.5 ps and fails 3% below |
+| 10 ps step of a search trial | the same setup trial at a 1 ps step | 273.98 ps against 273.71 ps of CLK to Q |
+| setup, D rising, 0.3 ns data and 0.1 ns clock slew | an own deck swept at 2 ps steps around the value | 22.04 ps against a change at 23.04 ps |
+| hold, D rising, same point | the same | 254.25 ps against a change at 255.25 ps |
+| CLK capacitance | the CLK pin share of benches/energy_cpsff_1.sp | 3.67 fJ a cycle (2.55 fF times VDD squared) against 4.05 fJ, within the 20% allowed |
+| min_period at tt | an own deck with alternating data at 0.1 ns clock slew | passes 3% above 370.9 ps and fails 3% below |
 
 The energy bench reads about 10% more than the pin capacitance, because its sg13g2_buf_2 driver draws part of its own energy with the load (tests/test_energy.py).
 
 ## Cost
 
-The run that wrote the committed lib/ files characterised fp_cpsff_1 at tt and ss with 534 ngspice trials in 22 processes. The same trials, run again by `make char` with JOBS=2 under `taskset -c 6,7` while other jobs ran on the other cores, took 194.1 CPU-s of ngspice and 103 s, and the Liberty written from their logs was the same. The plan's budget for this cell is 270 CPU-s, a ninth of 2,400 CPU-s. Runs of one set of trials on this machine have differed by up to 30% in CPU time (194.1 to 256.2 CPU-s for these 534 trials, the latter with six jobs at a time), and CI prints the figures of its own run in the characterisation stage.
+`make all` with JOBS=4 on the commit named under Output drive wrote the committed lib/ files of the layout with less Metal2 again unchanged. It characterised fp_cpsff_1 at tt and ss with 531 ngspice trials in 22 processes, in 230.9 CPU-s of ngspice and 61 s. The same trials, run again by `make char` with JOBS=2 under `taskset -c 6,7` on that commit, took 224.6 CPU-s of ngspice and 114 s, and the Liberty written from their logs was the same. The plan's budget for this cell is 270 CPU-s, a ninth of 2,400 CPU-s. Runs of one set of trials on this machine have differed by up to 30% in CPU time (194.1 to 256.2 CPU-s for the 534 trials of the layout before, the latter with six jobs at a time), and CI prints the figures of its own run in the characterisation stage. The table is from the run under taskset.
 
 | job, both corners | runs | CPU-s |
 |---|---|---|
-| delay and output energy, 25 points | 50 | 23.7 |
-| hold, rise and fall | 197 | 64.9 |
-| setup, rise and fall | 161 | 47.0 |
-| minimum pulse width, high and low | 63 | 29.5 |
-| least period | 27 | 13.9 |
-| clock energy, data energy, leakage | 36 | 15.2 |
+| delay and output energy, 25 points | 50 | 33.9 |
+| hold, rise and fall | 197 | 85.4 |
+| setup, rise and fall | 161 | 45.7 |
+| minimum pulse width, high and low | 62 | 26.4 |
+| least period | 25 | 13.8 |
+| clock energy, data energy, leakage | 36 | 19.2 |
 
-The two hold criteria share one trial, so the pulsed hold rule costs a longer trial and no second search. The hold searches of both corners took 65 CPU-s. The design review estimated about 970 CPU-s for the rule over six pulsed cells at tt and ss, with separate trials for D equal to Q (Design review table, change A). Most hold searches spend all six trials, because Q either keeps its value or flips, so the search cannot interpolate and bisects.
+The two hold criteria share one trial, so the pulsed hold rule costs a longer trial and no second search. The hold searches of both corners took 85 CPU-s. The design review estimated about 970 CPU-s for the rule over six pulsed cells at tt and ss, with separate trials for D equal to Q (Design review table, change A). Half the hold searches of that run (18 of 36) spend all six trials, because Q either keeps its value or flips, so the search cannot interpolate and bisects.
 
 ## Block clock slew
 

@@ -37,7 +37,7 @@ The table is measured from the kit's GDS and LEF by tools/measure_kit.py, which 
 
 ## Cells
 
-The drawn cells are compared with the kit's flip-flops of the same row height. Width and area are cellgen's report for the current schematic (`make`), and signoff's lvs item gives the same area (fp_cpsff_1.area_um2 = 45.36 in the signoff run of the commit "Placer that finds the column order; fp_cpsff_1 compacted and its chain sized again"). The kit's figures are read from its LEF and CDL netlist. Clock gate width is the total width of the transistors whose gate is the CLK pin.
+The drawn cells are compared with the kit's flip-flops of the same row height. Width and area are cellgen's report for the current schematic (`make`), and signoff's lvs item gives the same area (fp_cpsff_1.area_um2 = 45.36 in the signoff run of the commit "Pending: the wiring figure of the layout with less Metal2, and the Metal2 length that misses 5 um", as on the compacted cell before the router moved Metal2 back onto Metal1). The kit's figures are read from its LEF and CDL netlist. Clock gate width is the total width of the transistors whose gate is the CLK pin.
 
 | cell | width (um) | area (um2) | transistors | CLK gate width (um) |
 |---|---|---|---|---|
