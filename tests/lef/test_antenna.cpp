@@ -19,7 +19,7 @@ using geo::Rect;
 using lef::AntennaError;
 namespace layer = sg13g2::layer;
 
-// an inverter drawn by hand; channels 130 nm long, nMOS 740 nm and pMOS 1120 nm wide
+// an inverter drawn from rectangles in the test; channels 130 nm long, nMOS 740 nm and pMOS 1120 nm wide
 //   gate of A: 130 * (740 + 1120) = 241800 nm2
 //   drains of Y: 385 (x 515 to 900) * 740 + 385 * 1120 = 716100 nm2
 constexpr long long kGate = 241800;

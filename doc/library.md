@@ -65,7 +65,7 @@ The same function is run on sg13g2_inv_1 and sg13g2_dfrbp_1 as read from the kit
 | sg13g2_dfrbp_1 | Q | diffusion | 0.6324 | 0.6324 | 0 % |
 | sg13g2_dfrbp_1 | Q_N | diffusion | 0.7161 | 0.7161 | 0 % |
 
-For fp_cpsff_1 the gate areas are counted by hand from cells/fp_cpsff_1.spice, where every channel is 130 nm long. D drives XN1, XI1N and XI1P, and CLK drives XC1N, XC1P and XN3. The diffusion of Q is the drain of XON, 0.34 um from its gate to the end of its Activ, and the drain that the two fingers of XOP share, 0.38 um between their gates. The test lef.antenna_fp_cpsff_1 checks these figures on the cell that cellgen.fp_cpsff_1 draws.
+For fp_cpsff_1 the gate areas are counted device by device from cells/fp_cpsff_1.spice, where every channel is 130 nm long. D drives XN1, XI1N and XI1P, and CLK drives XC1N, XC1P and XN3. The diffusion of Q is the drain of XON, 0.34 um from its gate to the end of its Activ, and the drain that the two fingers of XOP share, 0.38 um between their gates. The test lef.antenna_fp_cpsff_1 checks these figures on the cell that cellgen.fp_cpsff_1 draws.
 
 | pin | area | hand count (um2) | LEF (um2) |
 |---|---|---|---|
