@@ -164,15 +164,19 @@ The pulsed cell trades hold for setup: data may arrive up to 50 ps after the clo
 
 ### Race
 
-benches/race_cpsff_1.sp wires Q of a driving flip-flop straight to D of an fp_cpsff_1, both clocked with zero skew, and searches the largest extra delay of the receiver's clock at which the receiver still keeps the value its D had before the edge. That delay is the least CLK to Q of the driver less the hold of the receiver. self_ps takes fp_cpsff_1 as the driver and kit_ps sg13g2_dfrbp_1. The figures are from `signoff sim signoff/finch_pulse.toml race_cpsff_1 --corner CORNER` on the commit that adds the bench, on the extracted cells.
+benches/race_cpsff_1.sp wires Q of a driving flip-flop straight to D of an fp_cpsff_1, both clocked with zero skew, and searches the largest extra delay of the receiver's clock at which the receiver still keeps the value its D had before the edge. That delay is the least CLK to Q of the driver less the hold of the receiver. self_ps takes fp_cpsff_1 as the driver and kit_ps sg13g2_dfrbp_1. The figures are from `signoff sim signoff/finch_pulse.toml race_cpsff_1 --corner tt,ss,sf` on the commit "Race bench from set latch states in about three short runs a corner and temperature", on the extracted cells.
 
 | corner | self_ps, -40 C | self_ps, 125 C | kit_ps, -40 C | kit_ps, 125 C |
 |---|---|---|---|---|
-| tt | -33.6 | -154.7 | -76.6 | -195.7 |
-| ss | -19.9 | -211.3 | -102.0 | -269.9 |
-| sf | -6.3 | -164.5 | -74.6 | -219.1 |
+| tt | -35.5 | -154.7 | -80.5 | -195.7 |
+| ss | -18.0 | -211.3 | -100.0 | -269.9 |
+| sf | -12.1 | -164.5 | -80.5 | -219.1 |
 
 Every figure is negative, so both stretch rows of the specification are missed and stand on signoff/pending. A pulsed cell holds its input open for the whole pulse, and no CLK to Q of a flip-flop of this size covers that. In a block, the flow's hold repair must place a delay in front of every pulsed endpoint, which the block's timing report is to show.
+
+The bench of the commit that adds it read the same figures at 125 C. At -40 C it read -33.6, -19.9 and -6.3 ps for self_ps and -76.6, -102.0 and -74.6 ps for kit_ps at tt, ss and sf. It left every latch in the state that the operating point happened to find, and at tt and sf -40 C that was already the value each keep receiver took at its preparing edge. A keep receiver that has just gone from 1 to 0 has W, between XN5 and N1, at 0.75 V when the race starts (tt, -40 C), against 1.03 V when it has held 0 since the operating point, and the late D then discharges X sooner. The bench now starts every receiver at the opposite of that value, the worse of the two, and so reads up to 5.9 ps lower (self_ps and kit_ps at sf, -40 C). The earlier deck, with .ic lines that start its fp_cpsff_1 latches the same way, reads within one search step (1.95 ps) of the table at every point.
+
+Both benches step at most 20 ps with trtol=1. The decks of the signoff run above, run again with .tran 2p, read self_ps the same or 1.9 ps higher and kit_ps within 2.0 ps, except kit_ps at ss and sf -40 C, which read 3.9 ps lower (-103.9 and -84.4 ps).
 
 ## Planted faults
 
@@ -196,4 +200,18 @@ benches/keeper_cpsff_1.sp has two instances of the cell. xhold has D and CLK tie
 
 tests/test_benches.py runs both benches on behavioural stand-ins (tests/cases/standin_pulse.spice and tests/cases/standin_keeper.spice) whose figures are known in advance. It recomputes the pulse width, the capture times and the margins from pulse_cpsff_1.dat at tt 27 C with a 20 ps slew and at ss 125 C with a 0.3 ns slew, and compares the operating-point X level with the end of a 30 ns transient under the same forced inputs at tt 27 C and sf -40 C. With SB forced low on xhold, X must read above 95% of VDD, and with the SB force moved to a net the cell does not have, QH must read above 90%.
 
-benches/race_cpsff_1.sp runs three pairs for each driver: the driver's Q rising with the receiver holding 0, rising with the receiver holding 1, and falling with the receiver holding 1. The first sets the figure at -40 C and the second at 125 C. A fall with the receiver holding 0 read 19 to 150 ps above the other fall in every run, so it is left out. Each receiver is first loaded with its starting value by an early edge of its own clock. The search takes nine bisection steps over skews from -600 to +400 ps (1.95 ps apart) with alterparam and reset, one skew for each driver, and a step passes only when all three receivers of that driver still hold their old value 2.5 ns after their edge. The figure is the largest passing skew, and a driver that never both passed and failed prints "failed". The bench runs with steps of at most 20 ps and trtol=1, which kept both figures within 4 ps of runs at 2 ps steps. It costs about 60 CPU-s a corner and temperature.
+benches/race_cpsff_1.sp runs two pairs for each driver, both with the driver's Q rising at edge2: a keep pair, whose receiver holds 0, and a flip pair, whose receiver holds 1 and must take the 0 from before the edge. With each receiver searched on its own clock and a falling pair added, the keep pair set the figure at -40 C, by 4 to 22 ps (the flip pair of fp_cpsff_1 read 268 ps higher at ss), and the flip pair at 125 C, by 3 to 5 ps. The fall, with its receiver holding 1, read 59 ps (kit, tt, -40 C) to 160 ps above the lesser rise at every corner and temperature, so it is left out. In the runs of the earlier bench a fall with the receiver holding 0 read 19 to 150 ps higher still.
+
+Every latch starts from a state set by .ic, on S of fp_cpsff_1 and on net5 of sg13g2_dfrbp_1 (the slave node in the kit's netlist, which Q follows). The drivers start at their value before the race, and the receivers at the opposite of the value they take at prep, so every receiver changes state at prep. The receivers take their value at 50 ps, the flip drivers go back to 0 at edge1 (500 ps), D rises 500 ps before edge2 (1.7 ns), and the receivers' clocks rise again at edge2 plus the skew. The skew moves on the 1.95 ps steps of the earlier bisection (1000 ps in 512 steps from -600 ps), from -450 to +400 ps.
+
+| run | skew of each driver |
+|---|---|
+| first | CLK to Q, estimated from the fall at edge1, less a share of the receiver's pulse width measured at prep |
+| second | CLK to Q measured at edge2 in the first run, less the share corrected by what the first runs of both drivers passed or failed |
+| later | 1, 2, 4 steps and so on away from the last step until one step passes and one fails, then halving, down to one step |
+
+The share is the hold of the receiver over its pulse width. Driven by sg13g2_dfrbp_1 it is 0.675 at -40 C and 1.08 V, 0.145 more at 125 C and 0.05 more at 1.2 V, and driven by fp_cpsff_1 it is 0.006 more at -40 C. Its error is alike for both drivers, because both receivers are fp_cpsff_1, so the second run of each driver aims at the middle of the bounds that both first runs set. A driver whose search has closed races at -450 ps in the runs that the other still needs.
+
+Each run is one transient and ends once every driver has moved and every receiver has closed its pulse, restored X above 90% of VDD and parted S and SB by half the supply (the node SETTLED), or else 2.5 ns after its last race edge, where the earlier bench read every run. Before the race every driver must hold 0, the keep receivers 0 and the flip receivers 1, and after it every driver 1. A driver that misses any of these, whose run ends before its answer, or that never both passed and failed, prints "failed". The runs stop on nodes rather than at times, so the stops add no breakpoints of their own and leave the time points alone. The bench made 17 runs in the signoff run named above (two at tt -40 C and three at every other point), and its ngspice runs took 38 to 42 CPU-s in all, 4.7 to 8.3 CPU-s a point. The earlier bench, which bisected nine steps with all six of its pairs and read each 2.5 ns after its edge, took 346 to 362 CPU-s on the same machine. The runs count themselves in the log ("race runs: 3").
+
+tests/test_race.py runs the bench on behavioural stand-ins (tests/cases/standin_race.spice), whose figure is the driver's rising CLK to Q less the longer of the two holds. It checks both orders of the rising and falling CLK to Q and of the two holds, figures just either side of zero, a change 10 ps inside each end of the range and 10 ps outside it, a stuck output, a run that ends before the race, a kit driver left at 0 before prep, and a receiver that never reads as settled, which must give the same figures 2.5 ns after its edge. On the extracted cell at tt 27 C it runs each driver 10 ps below and above its figure at fixed skews and requires the receivers to keep and lose their value.
