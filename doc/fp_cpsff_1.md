@@ -191,19 +191,21 @@ The pulsed cell trades hold for setup: data may arrive up to 50 ps after the clo
 
 ### Race
 
-benches/race_cpsff_1.sp wires Q of a driving flip-flop straight to D of an fp_cpsff_1, both clocked with zero skew, and searches the largest extra delay of the receiver's clock at which the receiver still keeps the value its D had before the edge. That delay is the least CLK to Q of the driver less the hold of the receiver. self_ps takes fp_cpsff_1 as the driver and kit_ps sg13g2_dfrbp_1. The figures are from `signoff sim signoff/finch_pulse.toml race_cpsff_1 --corner tt,ss,sf` on the commit "Race bench from set latch states in about three short runs a corner and temperature", on the extracted cells.
+benches/race_cpsff_1.sp wires Q of a driving flip-flop straight to D of an fp_cpsff_1, both clocked with zero skew, and searches the largest extra delay of the receiver's clock at which the receiver still keeps the value its D had before the edge. That delay is the least CLK to Q of the driver less the hold of the receiver. self_ps takes fp_cpsff_1 as the driver and kit_ps sg13g2_dfrbp_1. The figures are from `signoff sim signoff/finch_pulse.toml race_cpsff_1 --corner CORNER` at tt, ss and sf on the commit "Merge the race bench from set latch states", on the extracted cells of the layout with less Metal2.
 
 | corner | self_ps, -40 C | self_ps, 125 C | kit_ps, -40 C | kit_ps, 125 C |
 |---|---|---|---|---|
-| tt | -35.5 | -154.7 | -80.5 | -195.7 |
-| ss | -18.0 | -211.3 | -100.0 | -269.9 |
-| sf | -12.1 | -164.5 | -80.5 | -219.1 |
+| tt | -47.3 | -166.4 | -78.5 | -191.8 |
+| ss | -39.5 | -227.0 | -100.0 | -264.1 |
+| sf | -25.8 | -176.2 | -80.5 | -215.2 |
+
+On the same layout the bench as it stood before set latch states (signoff run of the commit "Pending: the wiring figure of the layout with less Metal2, and the Metal2 length that misses 5 um") read within 2.0 ps of this table, except self_ps and kit_ps at sf -40 C (-21.9 and -76.6 ps, 3.9 ps higher) and self_ps at ss -40 C (-41.4 ps, 1.9 ps lower).
 
 Every figure is negative, so both stretch rows of the specification are missed and stand on signoff/pending. A pulsed cell holds its input open for the whole pulse, and no CLK to Q of a flip-flop of this size covers that. In a block, the flow's hold repair must place a delay in front of every pulsed endpoint, which the block's timing report is to show.
 
-The bench of the commit that adds it read the same figures at 125 C. At -40 C it read -33.6, -19.9 and -6.3 ps for self_ps and -76.6, -102.0 and -74.6 ps for kit_ps at tt, ss and sf. It left every latch in the state that the operating point happened to find, and at tt and sf -40 C that was already the value each keep receiver took at its preparing edge. A keep receiver that has just gone from 1 to 0 has W, between XN5 and N1, at 0.75 V when the race starts (tt, -40 C), against 1.03 V when it has held 0 since the operating point, and the late D then discharges X sooner. The bench now starts every receiver at the opposite of that value, the worse of the two, and so reads up to 5.9 ps lower (self_ps and kit_ps at sf, -40 C). The earlier deck, with .ic lines that start its fp_cpsff_1 latches the same way, reads within one search step (1.95 ps) of the table at every point.
+On the layout before the Metal2 cleanup (commit "Race bench from set latch states in about three short runs a corner and temperature"), the bench with set latch states read -35.5, -18.0 and -12.1 ps for self_ps and -80.5, -100.0 and -80.5 ps for kit_ps at -40 C at tt, ss and sf, and the bench of the commit that added it read the same figures at 125 C. At -40 C that earlier bench read -33.6, -19.9 and -6.3 ps for self_ps and -76.6, -102.0 and -74.6 ps for kit_ps at tt, ss and sf. It left every latch in the state that the operating point happened to find, and at tt and sf -40 C that was already the value each keep receiver took at its preparing edge. A keep receiver that has just gone from 1 to 0 has W, between XN5 and N1, at 0.75 V when the race starts (tt, -40 C), against 1.03 V when it has held 0 since the operating point, and the late D then discharges X sooner. The bench now starts every receiver at the opposite of that value, the worse of the two, and so reads up to 5.9 ps lower (self_ps and kit_ps at sf, -40 C). The earlier deck, with .ic lines that start its fp_cpsff_1 latches the same way, reads within one search step (1.95 ps) of the table at every point.
 
-Both benches step at most 20 ps with trtol=1. The decks of the signoff run above, run again with .tran 2p, read self_ps the same or 1.9 ps higher and kit_ps within 2.0 ps, except kit_ps at ss and sf -40 C, which read 3.9 ps lower (-103.9 and -84.4 ps).
+Both benches step at most 20 ps with trtol=1. The decks of that run, run again with .tran 2p, read self_ps the same or 1.9 ps higher and kit_ps within 2.0 ps, except kit_ps at ss and sf -40 C, which read 3.9 ps lower (-103.9 and -84.4 ps).
 
 ## Planted faults
 
