@@ -118,7 +118,7 @@ The plan for fp_cdmff_1, fp_detff_1, fp_detffg_1 and the block was read against 
      - The budget table of the plan added up to exactly 60 minutes with nothing spare. Unit tests and pytest took 301 s on two cores against 3 minutes, and the tests on each extracted cell had no row. From the figures of fp_cpsff_1, each further cell costs about 300 s on two cores (characterisation 92 s, arcs 60 s, benches 60 s, logic and drawn checks 60 s, and its own tests), so nine cells and the block came to about 60 minutes.
      - high
      - Each cell is held to about 4.5 minutes of CI on two cores, its race bench to 60 CPU-s a signoff run, and each kind of figure is compared with a second simulation once in the library, not once a cell. Each piece of work states a CI ceiling on two cores that follows from this (24 minutes after fp_cdmff_1, 41 after the block). Unit tests and pytest are held to 4 minutes together. The generator's column order search no longer places an order twice, its placer and router checks test only shapes within reach, the build compiles Boost.Polygon in one file at -O2 and the test drivers without optimisation, ctest starts the longest generator runs first, and pytest runs on JOBS workers.
-     - The stage times that ``make check`` prints. In the CI run of commit 9f8fbf8 on two cores (``taskset -c 2,3``, with other jobs on the other cores) the unit stage took 111 s and pytest 82 s, 193 s together against 301 s before and 240 s allowed, with every ctest and pytest case of before still in place. Characterisation took 123 s (534 ngspice runs), the tests on the extracted cell 208 s (29 runs), signoff 653 s (25 bench runs, the faults check 178 s of it), and the whole run 1,191 s. In the CI run of commit aef9bc1 (``taskset -c 0,1``), which adds the antenna, drive and bench tests and runs the tests on the extracted cell on two workers, unit took 104 s and pytest 68 s (172 s together, with 157 ctest and 205 pytest cases), characterisation 91 s (531 runs), the tests on the extracted cell 116 s (54 runs), signoff 475 s, and the whole run 867 s. The race bench now starts every latch from a set state and ends each run once every receiver has decided, so it makes 17 transient runs a signoff run and costs about 40 CPU-s against its 60 (doc/fp_cpsff_1.md, Race).
+     - The stage times that ``make check`` prints. In the CI run of commit 9f8fbf8 on two cores (``taskset -c 2,3``, with other jobs on the other cores) the unit stage took 111 s and pytest 82 s, 193 s together against 301 s before and 240 s allowed, with every ctest and pytest case of before still in place. Characterisation took 123 s (534 ngspice runs), the tests on the extracted cell 208 s (29 runs), signoff 653 s (25 bench runs, the faults check 178 s of it), and the whole run 1,191 s. In the CI run of commit aef9bc1 (``taskset -c 0,1``), which adds the antenna, drive and bench tests and runs the tests on the extracted cell on two workers, unit took 104 s and pytest 68 s (172 s together, with 157 ctest and 205 pytest cases), characterisation 91 s (531 runs), the tests on the extracted cell 116 s (54 runs), signoff 475 s, and the whole run 867 s. The race bench now starts every latch from a set state and ends each run once every receiver has decided. It made 17 transient runs and took about 40 CPU-s a signoff run on the layout it was written for, and makes 23 runs and takes 63 CPU-s on the layout with less Metal2, against its 60 (plan:bench:race_cost on signoff/pending).
 
 Cases from a second reading of the specification
 -------------------------------------------------

@@ -274,6 +274,6 @@ Every latch starts from a state set by .ic, on S of fp_cpsff_1 and on net5 of sg
 
 The share is the hold of the receiver over its pulse width. Driven by sg13g2_dfrbp_1 it is 0.675 at -40 C and 1.08 V, 0.145 more at 125 C and 0.05 more at 1.2 V, and driven by fp_cpsff_1 it is 0.006 more at -40 C. Its error is alike for both drivers, because both receivers are fp_cpsff_1, so the second run of each driver aims at the middle of the bounds that both first runs set. A driver whose search has closed races at -450 ps in the runs that the other still needs.
 
-Each run is one transient and ends once every driver has moved and every receiver has closed its pulse, restored X above 90% of VDD and parted S and SB by half the supply (the node SETTLED), or else 2.5 ns after its last race edge, where the earlier bench read every run. Before the race every driver must hold 0, the keep receivers 0 and the flip receivers 1, and after it every driver 1. A driver that misses any of these, whose run ends before its answer, or that never both passed and failed, prints "failed". The runs stop on nodes rather than at times, so the stops add no breakpoints of their own and leave the time points alone. The bench made 17 runs in the signoff run named above (two at tt -40 C and three at every other point), and its ngspice runs took 38 to 42 CPU-s in all, 4.7 to 8.3 CPU-s a point. The earlier bench, which bisected nine steps with all six of its pairs and read each 2.5 ns after its edge, took 346 to 362 CPU-s on the same machine. The runs count themselves in the log ("race runs: 3").
+Each run is one transient and ends once every driver has moved and every receiver has closed its pulse, restored X above 90% of VDD and parted S and SB by half the supply (the node SETTLED), or else 2.5 ns after its last race edge, where the earlier bench read every run. Before the race every driver must hold 0, the keep receivers 0 and the flip receivers 1, and after it every driver 1. A driver that misses any of these, whose run ends before its answer, or that never both passed and failed, prints "failed". The runs stop on nodes rather than at times, so the stops add no breakpoints of their own and leave the time points alone. On the layout before the Metal2 cleanup the bench made 17 runs (two at tt -40 C and three at every other point), and its ngspice runs took 38 to 42 CPU-s in all, 4.7 to 8.3 CPU-s a point. Its first estimate was fitted to that layout. On the layout with less Metal2 it makes 23 runs (two at tt -40 C, three at tt and sf 125 C and five at the other three points), and `signoff sim signoff/finch_pulse.toml race_cpsff_1 --corner tt,ss,sf` on the commit "Race figures of the bench with set latch states on the layout with less Metal2" took 63.3 CPU-s with signoff's own share, over the 60 CPU-s a signoff run that the bench is held to. The earlier bench, which bisected nine steps with all six of its pairs and read each 2.5 ns after its edge, took 346 to 362 CPU-s on the same machine. The runs count themselves in the log ("race runs: 3").
 
 tests/test_race.py runs the bench on behavioural stand-ins (tests/cases/standin_race.spice), whose figure is the driver's rising CLK to Q less the longer of the two holds. It checks both orders of the rising and falling CLK to Q and of the two holds, figures just either side of zero, a change 10 ps inside each end of the range and 10 ps outside it, a stuck output, a run that ends before the race, a kit driver left at 0 before prep, and a receiver that never reads as settled, which must give the same figures 2.5 ns after its edge. On the extracted cell at tt 27 C it runs each driver 10 ps below and above its figure at fixed skews and requires the receivers to keep and lose their value.
