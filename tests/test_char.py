@@ -263,6 +263,10 @@ def setup_trial(folder, setup):
 
 def hold_trial(folder, hold):
     output = run_deck(folder, HOLD_TRIAL, extracted(), trial_params(hold=hold))
+    settled = all(abs(figure(output, f"sb{k}") - figure(output, f"s{k}")) >= VDD / 2 and figure(output, f"x{k}") >= 0.9 * VDD
+                  for k in (1, 2))
+    if not settled:
+        raise BenchError(f"the latch has not settled where Q is judged, {hold * 1e12:.2f} ps after the edge")
     return clock_to_q(output), figure(output, "q_kept") < VDD / 2, figure(output, "q_far") < VDD / 2
 
 
@@ -286,7 +290,7 @@ def hold_rule(folder):
     return passes
 
 
-def change_point(passes, folder, centre, step=2e-12, reach=6):
+def change_point(passes, folder, centre, step=1e-12, reach=8):
     """Walks from centre at fixed steps to the first change of outcome; passing grows with the offset."""
     outcomes = {}
 
@@ -312,6 +316,10 @@ def test_constraint_matches_a_direct_sweep(tmp_path, timing_type, rule):
     log.info("%s rise: Liberty %.2f ps, sweep changes at %.2f ps (%s)", timing_type, value * 1e12, found * 1e12,
              ", ".join(f"{k:+d} {'pass' if ok else 'fail'}" for k, ok in sorted(outcomes.items())))
     assert value == pytest.approx(found, abs=5e-12), (value, found)
+
+    # a hold entry is one at which the cell keeps its value
+    if timing_type == "hold_rising":
+        assert outcomes[0], f"the cell fails at the listed hold, {value * 1e12:.2f} ps"
 
 
 # clock pin capacitance against the clock share of the energy bench

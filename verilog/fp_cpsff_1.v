@@ -13,7 +13,7 @@ module fp_cpsff_1 (Q, CLK, D);
   // the notifier drives nothing, so a timing violation does not force the state to X
   specify
     (posedge CLK => (Q +: D)) = (0.238284, 0.24844);
-    $setuphold (posedge CLK, posedge D, 0.56103, 0.38025, notifier);
+    $setuphold (posedge CLK, posedge D, 0.56103, 0.381562, notifier);
     $setuphold (posedge CLK, negedge D, 0.33775, 0.730239, notifier);
     $width (posedge CLK, 0.283899, 0, notifier);
     $width (negedge CLK, 0.238077, 0, notifier);

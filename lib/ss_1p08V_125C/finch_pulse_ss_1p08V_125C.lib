@@ -248,16 +248,16 @@ library (finch_pulse_ss_1p08V_125C) {
         timing_type : hold_rising;
         rise_constraint (fp_constraint) {
           values ( \
-            "0.557154, 0.587154, 0.667154", \
-            "0.463865, 0.494865, 0.560865", \
-            "0.262856, 0.270385, 0.342258" \
+            "0.563127, 0.591127, 0.671127", \
+            "0.467719, 0.499719, 0.563719", \
+            "0.273471, 0.285471, 0.361471" \
           );
         }
         fall_constraint (fp_constraint) {
           values ( \
-            "0.430018, 0.464018, 0.544018", \
-            "0.29862, 0.33462, 0.40862", \
-            "0.811124, 0.789367, 0.811693" \
+            "0.435935, 0.471935, 0.551935", \
+            "0.321917, 0.345917, 0.421917", \
+            "0.813693, 0.787972, 0.811806" \
           );
         }
       }

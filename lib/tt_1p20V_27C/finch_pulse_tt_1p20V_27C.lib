@@ -248,16 +248,16 @@ library (finch_pulse_tt_1p20V_27C) {
         timing_type : hold_rising;
         rise_constraint (fp_constraint) {
           values ( \
-            "0.30625, 0.33225, 0.38025", \
-            "0.23425, 0.25425, 0.30125", \
-            "0.218648, 0.223618, 0.234846" \
+            "0.301563, 0.333562, 0.381562", \
+            "0.229563, 0.257563, 0.301563", \
+            "0.218178, 0.225167, 0.234236" \
           );
         }
         fall_constraint (fp_constraint) {
           values ( \
-            "0.25, 0.27104, 0.31304", \
-            "0.21743, 0.244919, 0.290854", \
-            "0.730239, 0.700992, 0.691351" \
+            "0.25, 0.27, 0.318", \
+            "0.21743, 0.24506, 0.289959", \
+            "0.730239, 0.701011, 0.691189" \
           );
         }
       }

@@ -212,6 +212,17 @@ Deck leakage_deck(Deck deck, const Cell& cell) {
   return deck;
 }
 
+// the latch state and every precharged node where a hold trial judges Q
+std::string settled_measures(const Cell& cell, const std::string& edge, const std::string& at) {
+  std::string text = ".meas tran state_" + edge + " find v(xdut." + cell.state_node + ") at={" + at + "}\n";
+  text += ".meas tran inverse_" + edge + " find v(xdut." + cell.state_inverse + ") at={" + at + "}\n";
+  for (size_t k = 0; k < cell.restore.size(); ++k) {
+    text += ".meas tran restore" + std::to_string(k + 1) + "_" + edge + " find v(xdut." + cell.restore[k] + ") at={" + at +
+            "}\n";
+  }
+  return text;
+}
+
 Deck setup_deck(Deck deck, const Cell& cell, Kind kind) {
   const bool rising = kind == Kind::setup_rise;
   const std::string before = rising ? "0" : "{vdd}", after = rising ? "{vdd}" : "0";
@@ -239,16 +250,18 @@ Deck setup_deck(Deck deck, const Cell& cell, Kind kind) {
 Deck hold_deck(Deck deck, const Cell& cell, Kind kind) {
   const bool rising = kind == Kind::hold_rise;
   const std::string low = rising ? "0" : "{vdd}", high = rising ? "{vdd}" : "0";
-  deck.params = {{"cslew", 0.1e-9}, {"dslew", 0.1e-9}, {"offset", 0.0}, {"load", 0.01e-12}};
+  deck.params = {{"cslew", 0.1e-9}, {"dslew", 0.1e-9}, {"offset", 0.0}, {"load", 0.01e-12}, {"settle", 0.6e-9}};
   std::string& t = deck.text;
   t += params(deck.params);
   t += ".param cr={cslew/0.6} dr={dslew/0.6} mslew=50p\n";
   t += "* each edge comes just late enough for the data ramp after it to start 0.15 ns after the last change\n";
   t += ".param t1={0.2n+cr/2+max(0, dr/2-offset)}\n";
   t += ".param back={t1+max(0.8n+cr/2, offset+dr/2+0.1n)}\n";
-  t += "* and never before the low phase has room for both clock ramps\n";
-  t += ".param t2={max(back+0.15n+max(0, dr/2-offset), t1+0.85n+cr)}\n";
-  t += ".param late={t2+0.8n+cr/2}\n.param tstop={late+0.05n}\n\n";
+  t += "* Q is judged once the pulse and the data ramp are over and the latch has had the settling time\n";
+  t += ".param watch={max(0.8n+cr/2, offset+dr/2)+settle}\n";
+  t += ".param judged1={t1+watch}\n";
+  t += ".param t2={max(back+0.15n+max(0, dr/2-offset), judged1+cr/2+20p)}\n";
+  t += ".param judged2={t2+watch}\n.param tstop={judged2+0.05n}\n\n";
   t += cell_lines(cell);
   t += initial_state(cell, rising ? 1 : 0);
   t += "vclk CLK 0 pwl(0 0" + ramp_points("t1", "cslew", "0", "{vdd}") + ramp_points("t1+0.7n+cr/2", "mslew", "{vdd}", "0") +
@@ -260,9 +273,11 @@ Deck hold_deck(Deck deck, const Cell& cell, Kind kind) {
   t += "* the first edge changes Q\n";
   t += ".meas tran tclk when v(CLK)={vdd/2} rise=1\n";
   t += ".meas tran tq when v(Q)={vdd/2} " + std::string(rising ? "fall" : "rise") + "=1 td={t1-cr}\n";
-  t += ".meas tran q_late find v(Q) at={back-0.05n}\n";
+  t += ".meas tran q_late find v(Q) at={judged1}\n";
+  t += settled_measures(cell, "first", "judged1");
   t += "* the second edge finds D equal to Q\n";
-  t += std::string(".meas tran q_far ") + (rising ? "max" : "min") + " v(Q) from={t2-cr} to={late}\n";
+  t += std::string(".meas tran q_far ") + (rising ? "max" : "min") + " v(Q) from={t2-cr} to={judged2}\n";
+  t += settled_measures(cell, "second", "judged2");
   t += "\n.end\n";
   return deck;
 }

@@ -224,6 +224,7 @@ Cell read_cell(Reader& reader, const std::string& name, const Grid& shared, cons
   cell.edges = reader.names("edges");
   auto state = reader.names("state");
   cell.pulsed = reader.boolean("pulsed");
+  cell.restore = reader.names("restore", true);
   cell.grid = shared;
   std::set<std::string> given = shared_keys;
   read_index(reader, cell.grid, given);
@@ -237,6 +238,10 @@ Cell read_cell(Reader& reader, const std::string& name, const Grid& shared, cons
   if (state.size() != 2) throw DescriptionError(where + ": state names the stored node and its inverse");
   cell.state_node = state[0];
   cell.state_inverse = state[1];
+  if (!cell.pulsed && !cell.restore.empty()) throw DescriptionError(where + ": restore names precharged nodes of a pulsed cell");
+  for (const auto& node : cell.restore) {
+    if (!bare_name(node)) throw DescriptionError(where + ": cannot read restore node '" + node + "'");
+  }
   if (cell.edges.empty()) throw DescriptionError(where + ": edges is empty");
   for (const auto& edge : cell.edges) {
     if (edge != "rise" && edge != "fall") throw DescriptionError(where + ": edge '" + edge + "' is neither rise nor fall");

@@ -36,6 +36,8 @@ struct Cell {
   // stored state at the level of Q and its inverse, set by .ic at the start of a run
   std::string state_node, state_inverse;
   bool pulsed = false;
+  // precharged nodes of a pulsed cell, which must be back near VDD before a hold trial judges Q
+  std::vector<std::string> restore;
   Grid grid;
 
   double clock_axis_end() const { return grid.clock_slews.back(); }

@@ -45,6 +45,17 @@ void place(SearchRange& starts, double guess, double half_width) {
   }
 }
 
+// the latch has settled where a hold trial judges Q: its two nodes apart by half the supply and every
+// precharged node back above 90% of it
+bool settled(const Measures& measures, const std::string& edge, size_t restore_nodes, double vdd) {
+  double apart = need(measures, "state_" + edge, "hold trial") - need(measures, "inverse_" + edge, "hold trial");
+  bool ready = std::fabs(apart) >= vdd / 2;
+  for (size_t k = 1; k <= restore_nodes; ++k) {
+    if (need(measures, "restore" + std::to_string(k) + "_" + edge, "hold trial") < 0.9 * vdd) ready = false;
+  }
+  return ready;
+}
+
 }  // namespace
 
 std::map<std::string, double> delay_params(const Corner& corner, double clock_slew, double load) {
@@ -54,6 +65,8 @@ std::map<std::string, double> delay_params(const Corner& corner, double clock_sl
   double step = std::clamp(200e-12 * load / 1e-12, 10e-12, 25e-12);
   return {{"cslew", clock_slew}, {"load", load}, {"gap", gap}, {"step", step}};
 }
+
+double settle_time(const Corner& corner) { return 0.6e-9 * corner.slowness; }
 
 SearchRange search_range(Kind kind, double clock_slew, bool pulsed) {
   const double ramp = ramp_time(clock_slew);
@@ -112,7 +125,13 @@ std::vector<Job> corner_jobs(const Cell& cell) {
   return jobs;
 }
 
-double constraint_figure(Kind kind, const Measures& measures, double reference, double vdd) {
+double written_value(Kind kind, const SearchResult& found) {
+  // a hold where Q flips or holds is the passing end, at which the cell keeps its value
+  if ((kind == Kind::hold_rise || kind == Kind::hold_fall) && found.closed && found.step) return found.passing;
+  return found.root;
+}
+
+double constraint_figure(Kind kind, const Measures& measures, double reference, double vdd, size_t restore_nodes) {
   double switched = 1.0;
   auto tq = measures.find("tq");
   auto late = measures.find("q_late");
@@ -122,8 +141,12 @@ double constraint_figure(Kind kind, const Measures& measures, double reference, 
   }
   if (kind == Kind::setup_rise || kind == Kind::setup_fall) return switched;
 
-  // the worse of the delay rule and the kept value
+  // a latch still resolving where Q is judged reads as failing
   double far = need(measures, "q_far", "hold trial");
+  bool first = settled(measures, "first", restore_nodes, vdd), second = settled(measures, "second", restore_nodes, vdd);
+  if (!first || !second) return 1.0;
+
+  // the worse of the delay rule and the kept value
   double kept = kind == Kind::hold_rise ? far / vdd - 0.5 : (vdd - far) / vdd - 0.5;
   return std::max(switched, kept);
 }
@@ -285,16 +308,22 @@ JobOutcome run_job(const Job& job, const JobContext& context) {
   }
 
   // setup and hold: rows of data slews, each point started from the one before it
+  const size_t restore_nodes = context.cell.restore.size();
   std::map<double, double> row_before;
   double residual = 0;
   bool have_residual = false;
   for (double slew : job.clock_slews) {
     // the delay with D settled long before the edge, or moved long after it
     double far = search_range(job.kind, slew, context.cell.pulsed).far;
-    Measures base = run({{"cslew", slew}, {"dslew", grid.constraint_data_slews[0]}, {"offset", far},
-                         {"load", grid.constraint_load}});
+    auto trial_params = [&](double data_slew, double offset) {
+      std::map<std::string, double> values = {
+          {"cslew", slew}, {"dslew", data_slew}, {"offset", offset}, {"load", grid.constraint_load}};
+      if (!is_setup(job.kind)) values["settle"] = settle_time(corner);
+      return values;
+    };
+    Measures base = run(trial_params(grid.constraint_data_slews[0], far));
     double reference = need(base, "tq", where) - need(base, "tclk", where);
-    if (constraint_figure(job.kind, base, reference, vdd) > 0) {
+    if (constraint_figure(job.kind, base, reference, vdd, restore_nodes) > 0) {
       throw std::runtime_error(where + ": the reference trial does not store");
     }
     reference_here = reference;
@@ -305,8 +334,8 @@ JobOutcome run_job(const Job& job, const JobContext& context) {
     for (double data_slew : grid.constraint_data_slews) {
       double sign = is_setup(job.kind) ? -1.0 : 1.0;
       auto figure = [&](double x) {
-        Measures m = run({{"cslew", slew}, {"dslew", data_slew}, {"offset", sign * x}, {"load", grid.constraint_load}});
-        return constraint_figure(job.kind, m, reference, vdd);
+        Measures m = run(trial_params(data_slew, sign * x));
+        return constraint_figure(job.kind, m, reference, vdd, restore_nodes);
       };
       SearchRange starts = search_range(job.kind, slew, context.cell.pulsed);
       const std::string key = result_key(job.kind, slew, data_slew);
@@ -333,6 +362,7 @@ JobOutcome run_job(const Job& job, const JobContext& context) {
       limits.least = starts.least;
       limits.greatest = starts.greatest;
       SearchResult found = bracketed_secant(figure, starts.low, starts.high, limits);
+      found.root = written_value(job.kind, found);
       report(kind_name(job.kind) + " cslew=" + text(slew) + " dslew=" + text(data_slew), found, found.root);
       if (found.closed) {
         if (have_corner) {

@@ -66,8 +66,15 @@ SearchRange search_range(Kind kind, double clock_slew, bool pulsed);
 
 std::map<std::string, double> delay_params(const Corner& corner, double clock_slew, double load);
 
+// time a hold trial leaves the latch to resolve once the pulse and the data ramp are over
+double settle_time(const Corner& corner);
+
+// the value a finished search writes into its table
+double written_value(Kind kind, const SearchResult& found);
+
 // trial figures, f <= 0 where the trial passes
-double constraint_figure(Kind kind, const std::map<std::string, double>& measures, double reference, double vdd);
+double constraint_figure(Kind kind, const std::map<std::string, double>& measures, double reference, double vdd,
+                         size_t restore_nodes);
 double width_figure(const std::map<std::string, double>& measures, double reference_rise, double reference_fall,
                     double vdd);
 double period_figure(const std::map<std::string, double>& measures, const std::vector<double>& references,

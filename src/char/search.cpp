@@ -105,7 +105,8 @@ SearchResult bracketed_secant(const std::function<double(double)>& f, double low
   result.closed = true;
   result.passing = high;
   result.failing = low;
-  if (step(f_low, f_high)) {
+  result.step = step(f_low, f_high);
+  if (result.step) {
     // a step left wider than the tolerance gives its passing end, which errs on the safe side
     result.root = high - low <= limits.tolerance ? 0.5 * (low + high) : high;
   } else {

@@ -17,6 +17,8 @@ struct SearchResult {
   // nearest trials on either side of the root
   double passing = 0;
   double failing = 0;
+  // the last bracket has an end far from zero, as where a stored value flips
+  bool step = false;
   std::vector<Trial> trials;
   std::string reason;
 };

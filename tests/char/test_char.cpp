@@ -32,6 +32,7 @@ void search_line() {
   CHECK(std::fabs(found.root - 0.3 * ns) < 0.1 * ps);
   CHECK(calls <= 6);
   CHECK(static_cast<int>(found.trials.size()) == calls);
+  CHECK(!found.step);
 }
 
 void search_curve() {
@@ -51,6 +52,7 @@ void search_step() {
   CHECK(found.failing < edge && found.passing >= edge);
   CHECK(found.passing - found.failing <= 5 * ps);
   CHECK(std::fabs(found.root - edge) <= 5 * ps);
+  CHECK(found.step);
 }
 
 // a failed capture reads +1 on one side of a delay that grows slowly on the other
@@ -135,44 +137,109 @@ void search_refuses_backwards() {
   CHECK(down.reason.find("not closed in 6 trials") != std::string::npos);
 }
 
-fpchar::Measures switched_hold(double delay, double far) {
-  return {{"tclk", 1.0 * ns}, {"tq", 1.0 * ns + delay}, {"q_late", 0.0}, {"q_far", far}};
+// a hold trial whose first edge stored 0 and whose latch and node X have settled at both judged points
+fpchar::Measures switched_hold(double delay, double far, double vdd = 1.2) {
+  return {{"tclk", 1.0 * ns},     {"tq", 1.0 * ns + delay}, {"q_late", 0.0},         {"q_far", far},
+          {"state_first", 0.0},   {"inverse_first", vdd},   {"restore1_first", vdd}, {"state_second", 0.0},
+          {"inverse_second", vdd}, {"restore1_second", vdd}};
 }
 
 // the worse of the delay rule and the kept value, whichever it is
 void hold_worse_criterion() {
   const double vdd = 1.2, reference = 200 * ps;
-  double delay_worse = fpchar::constraint_figure(Kind::hold_rise, switched_hold(240 * ps, 0.1 * vdd), reference, vdd);
+  double delay_worse =
+      fpchar::constraint_figure(Kind::hold_rise, switched_hold(240 * ps, 0.1 * vdd), reference, vdd, 1);
   CHECK(std::fabs(delay_worse - 0.1) < 1e-9);
-  double kept_worse = fpchar::constraint_figure(Kind::hold_rise, switched_hold(200 * ps, 0.8 * vdd), reference, vdd);
+  double kept_worse = fpchar::constraint_figure(Kind::hold_rise, switched_hold(200 * ps, 0.8 * vdd), reference, vdd, 1);
   CHECK(std::fabs(kept_worse - 0.3) < 1e-9);
-  double both_pass = fpchar::constraint_figure(Kind::hold_rise, switched_hold(210 * ps, 0.2 * vdd), reference, vdd);
+  double both_pass = fpchar::constraint_figure(Kind::hold_rise, switched_hold(210 * ps, 0.2 * vdd), reference, vdd, 1);
   CHECK(std::fabs(both_pass - (-0.05)) < 1e-9);
 
   // a Q that never switched, or switched back, fails whatever q_far says
   auto measures = switched_hold(200 * ps, 0.0);
   measures["q_late"] = 1.1;
-  CHECK(fpchar::constraint_figure(Kind::hold_rise, measures, reference, vdd) == 1.0);
+  CHECK(fpchar::constraint_figure(Kind::hold_rise, measures, reference, vdd, 1) == 1.0);
   measures.erase("tq");
-  CHECK(fpchar::constraint_figure(Kind::hold_rise, measures, reference, vdd) == 1.0);
+  CHECK(fpchar::constraint_figure(Kind::hold_rise, measures, reference, vdd, 1) == 1.0);
 
   // falling D keeps a 1: the dip below the rail counts
-  fpchar::Measures fall = {{"tclk", 1.0 * ns}, {"tq", 1.2 * ns}, {"q_late", 1.2}, {"q_far", 0.3}};
-  CHECK(std::fabs(fpchar::constraint_figure(Kind::hold_fall, fall, reference, vdd) - 0.25) < 1e-9);
+  fpchar::Measures fall = switched_hold(200 * ps, 0.3);
+  fall["q_late"] = 1.2;
+  fall["state_first"] = fall["state_second"] = 1.2;
+  fall["inverse_first"] = fall["inverse_second"] = 0.0;
+  CHECK(std::fabs(fpchar::constraint_figure(Kind::hold_fall, fall, reference, vdd, 1) - 0.25) < 1e-9);
+}
+
+// a hold on a step is the passing end of the bracket, setup and slopes keep the search's own value
+void hold_writes_passing_end() {
+  fpchar::SearchResult found;
+  found.closed = true;
+  found.step = true;
+  found.root = 0.302 * ns;
+  found.passing = 0.304 * ns;
+  found.failing = 0.300 * ns;
+  CHECK(fpchar::written_value(Kind::hold_rise, found) == 0.304 * ns);
+  CHECK(fpchar::written_value(Kind::hold_fall, found) == 0.304 * ns);
+  CHECK(fpchar::written_value(Kind::setup_rise, found) == 0.302 * ns);
+  CHECK(fpchar::written_value(Kind::width_high, found) == 0.302 * ns);
+  found.step = false;
+  CHECK(fpchar::written_value(Kind::hold_rise, found) == 0.302 * ns);
+
+  // the search itself marks a step and leaves a slope unmarked
+  const double edge = 0.3011 * ns;
+  auto flips = [&](double x) { return x < edge ? 0.5 : -0.5; };
+  auto stepped = bracketed_secant(flips, 0.29 * ns, 0.32 * ns, SearchLimits());
+  CHECK(stepped.closed && stepped.step && stepped.passing >= edge);
+  CHECK(fpchar::written_value(Kind::hold_rise, stepped) == stepped.passing);
 }
 
 void hold_needs_kept_value() {
   auto measures = switched_hold(200 * ps, 0.0);
   measures.erase("q_far");
   CHECK(check::throws<std::runtime_error>(
-      [&] { fpchar::constraint_figure(Kind::hold_rise, measures, 200 * ps, 1.2); }));
+      [&] { fpchar::constraint_figure(Kind::hold_rise, measures, 200 * ps, 1.2, 1); }));
+}
+
+// Q is judged only where the latch nodes lie half the supply apart and X is back above 90%, at both edges
+void hold_judged_after_settling() {
+  const double vdd = 1.2, reference = 200 * ps;
+  auto figure = [&](const std::string& name, double value, size_t restore_nodes = 1) {
+    auto measures = switched_hold(200 * ps, 0.1 * vdd);
+    measures[name] = value;
+    return fpchar::constraint_figure(Kind::hold_rise, measures, reference, vdd, restore_nodes);
+  };
+  const double passing = -0.1;
+  for (const char* edge : {"first", "second"}) {
+    const std::string state = std::string("state_") + edge, restore = std::string("restore1_") + edge;
+    CHECK(std::fabs(figure(state, 0.5 * vdd - 1e-3) - passing) < 1e-9);
+    CHECK(figure(state, 0.5 * vdd + 1e-3) == 1.0);
+    CHECK(std::fabs(figure(restore, 0.9 * vdd + 1e-3) - passing) < 1e-9);
+    CHECK(figure(restore, 0.9 * vdd - 1e-3) == 1.0);
+
+    // latch nodes the other way round count as apart, since Q itself is judged on its value
+    auto swapped = switched_hold(200 * ps, 0.1 * vdd);
+    swapped[state] = vdd;
+    swapped[std::string("inverse_") + edge] = 0.0;
+    CHECK(std::fabs(fpchar::constraint_figure(Kind::hold_rise, swapped, reference, vdd, 1) - passing) < 1e-9);
+
+    // a cell with no precharged node is judged on its latch alone, and a missing measure stops the job
+    CHECK(std::fabs(figure(restore, 0.0, 0) - passing) < 1e-9);
+    auto missing = switched_hold(200 * ps, 0.1 * vdd);
+    missing.erase(state);
+    CHECK(check::throws<std::runtime_error>(
+        [&] { fpchar::constraint_figure(Kind::hold_rise, missing, reference, vdd, 1); }));
+    missing = switched_hold(200 * ps, 0.1 * vdd);
+    missing.erase(restore);
+    CHECK(check::throws<std::runtime_error>(
+        [&] { fpchar::constraint_figure(Kind::hold_rise, missing, reference, vdd, 1); }));
+  }
 }
 
 void setup_figure() {
   fpchar::Measures stored = {{"tclk", 1.0 * ns}, {"tq", 1.25 * ns}, {"q_late", 1.2}};
-  CHECK(std::fabs(fpchar::constraint_figure(Kind::setup_rise, stored, 200 * ps, 1.2) - 0.15) < 1e-9);
+  CHECK(std::fabs(fpchar::constraint_figure(Kind::setup_rise, stored, 200 * ps, 1.2, 0) - 0.15) < 1e-9);
   stored["q_late"] = 0.1;
-  CHECK(fpchar::constraint_figure(Kind::setup_rise, stored, 200 * ps, 1.2) == 1.0);
+  CHECK(fpchar::constraint_figure(Kind::setup_rise, stored, 200 * ps, 1.2, 0) == 1.0);
 }
 
 void width_worse_side() {
@@ -257,6 +324,7 @@ void description_reads() {
   CHECK(cell.ports == std::vector<std::string>({"D", "CLK", "Q", "VDD", "VSS"}));
   CHECK(cell.stores_on("rise") && !cell.stores_on("fall"));
   CHECK(cell.state_node == "s" && cell.state_inverse == "sb");
+  CHECK(cell.restore == std::vector<std::string>({"x"}));
   CHECK(cell.grid.loads.size() == 5 && std::fabs(cell.grid.loads.back() - 0.3e-12) < 1e-24);
   CHECK(cell.grid.constraint_data_slews.size() == 3 &&
         std::fabs(cell.grid.constraint_data_slews.back() - 1.263 * ns) < 1e-18);
@@ -313,6 +381,10 @@ void description_refuses() {
   CHECK(refused(changed("state = [\"s\", \"sb\"]", "state = [\"s\"]"), "fp_test_1", "state names"));
   CHECK(refused(changed("[cell.fp_test_1]", "[cells.fp_test_1]"), "cells.toml", "unknown section"));
   CHECK(refused(changed("pulsed = true", "pulsed = 1"), "cells.toml:20", "wrong type"));
+  CHECK(refused(changed("pulsed = true", "pulsed = false\nrestore = [\"x\"]"), "fp_test_1", "precharged nodes of a pulsed cell"));
+  CHECK(refused(changed("pulsed = true", "pulsed = true\nrestore = [\"x.y\"]"), "fp_test_1", "restore node"));
+  CHECK(refused(changed("pulsed = true", "pulsed = true\nrestore = \"x\""), "cells.toml:21", "wrong type"));
+  CHECK(minimal.cell("fp_test_1").restore.empty());
   CHECK(check::throws<fpchar::DescriptionError>([] { fpchar::read_description("no_such_library.toml"); }));
 
   // a pulsed cell's clock axis ends at 0.3 ns or later, and no table's clock slew lies past the axis
@@ -412,10 +484,11 @@ void sources_increase() {
   CHECK(checked > 10000);
 }
 
-// the second clock rise of the hold deck as it stood before the low phase made room for both ramps
+// the second clock rise of the hold deck as it stood before the low phase made room for both ramps, which
+// the judged point of the first edge now does
 void sources_catch_overlap() {
   auto deck = fpchar::write_deck(Kind::hold_rise, library().corner("tt"), cpsff(), "/kit");
-  const std::string now = ".param t2={max(back+0.15n+max(0, dr/2-offset), t1+0.85n+cr)}";
+  const std::string now = ".param t2={max(back+0.15n+max(0, dr/2-offset), judged1+cr/2+20p)}";
   CHECK(deck.text.find(now) != std::string::npos);
   if (deck.text.find(now) == std::string::npos) return;
   const std::string before = changed(deck.text, now, ".param t2={back+0.15n+max(0, dr/2-offset)}");
@@ -435,6 +508,36 @@ void sources_catch_overlap() {
       [] { fpchar::require_increasing(fpchar::pwl_sources("v1 a 0 pwl(0 0 1n 1 1n 0)\n", {}), "deck"); }));
   CHECK(check::throws<fpchar::SourceError>([] { fpchar::pwl_sources("v1 a 0 pwl(0 0 1n)\n", {}); }));
   CHECK(check::throws<fpchar::SourceError>([] { fpchar::pwl_sources(".param a={1n\nv1 a 0 pwl(0 0 {a} 1)\n", {}); }));
+}
+
+// the hold deck judges each edge after the pulse, the data ramp and the settling time, before the next edge
+void hold_deck_watches_until_settled() {
+  auto deck = fpchar::write_deck(Kind::hold_rise, library().corner("ss"), cpsff(), "/kit");
+  CHECK(deck.params.count("settle") == 1);
+  for (const char* line : {".meas tran q_late find v(Q) at={judged1}", ".meas tran q_far max v(Q) from={t2-cr} to={judged2}",
+                           ".meas tran state_first find v(xdut.s) at={judged1}",
+                           ".meas tran inverse_second find v(xdut.sb) at={judged2}",
+                           ".meas tran restore1_first find v(xdut.x) at={judged1}",
+                           ".meas tran restore1_second find v(xdut.x) at={judged2}"}) {
+    if (deck.text.find(line) == std::string::npos) std::fprintf(stderr, "  no line %s\n", line);
+    CHECK(deck.text.find(line) != std::string::npos);
+  }
+  CHECK(std::fabs(fpchar::settle_time(library().corner("ss")) - 0.96 * ns) < 1e-18);
+  CHECK(std::fabs(fpchar::settle_time(library().corner("tt")) - 0.6 * ns) < 1e-18);
+
+  // slow data at the committed ss hold that the old window missed: judged 0.96 ns after D arrives
+  std::map<std::string, double> trial{{"cslew", 0.3 * ns}, {"dslew", 1.263 * ns}, {"offset", 342.258 * ps},
+                                      {"load", 1e-14}, {"settle", 0.96 * ns}};
+  auto sources = fpchar::pwl_sources(deck.text, trial);
+  CHECK(sources.size() == 2 && sources[0].name == "vclk" && sources[1].name == "vd");
+  if (sources.size() != 2) return;
+  const double cr = 0.5 * ns, dr = 1.263 * ns / 0.6, wait = 342.258 * ps + dr / 2 + 0.96 * ns;
+  const auto& clock = sources[0].times;
+  const double t1 = clock.at(1) + cr / 2, t2 = clock.at(5) + cr / 2;
+  CHECK(t2 - t1 >= wait + cr / 2);
+
+  // the second data ramp ends before Q is judged
+  CHECK(sources[1].times.back() < t2 + wait);
 }
 
 // every rail-to-rail edge of CLK and D takes its slew over 0.6, or mslew over 0.6 for the edges that
@@ -514,6 +617,9 @@ int main(int argc, char** argv) {
                      {"search_refuses_backwards", search_refuses_backwards},
                      {"hold_worse_criterion", hold_worse_criterion},
                      {"hold_needs_kept_value", hold_needs_kept_value},
+                     {"hold_writes_passing_end", hold_writes_passing_end},
+                     {"hold_judged_after_settling", hold_judged_after_settling},
+                     {"hold_deck_watches_until_settled", hold_deck_watches_until_settled},
                      {"setup_figure", setup_figure},
                      {"width_worse_side", width_worse_side},
                      {"period_worst_edge", period_worst_edge},

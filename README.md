@@ -6,7 +6,7 @@ finch-pulse is a library of low-clock-power flip-flops for IHP SG13G2 at 1.2 V: 
 
 | cell | function | status |
 |---|---|---|
-| fp_cpsff_1 | rising-edge D flip-flop, clocked-pair-shared implicit pulse with conditional discharge | drawn and characterised at tt and ss, with pulse, keeper, energy and race benches and three planted faults |
+| fp_cpsff_1 | rising-edge D flip-flop, clocked-pair-shared implicit pulse with conditional discharge | drawn and characterised at tt and ss, with pulse, keeper, energy, race and hold benches and four planted faults |
 | fp_cdmff_1, fp_detff_1, fp_detffg_1 | CDMFF, dual-edge, clock-gated dual-edge | not drawn yet |
 | fp_cpsff_2, fp_cpsffr_1, fp_cpsffsc_1, fp_cpsff2b_1, fp_detffr_1 | drive, reset, scan and two-bit variants | not drawn yet |
 
@@ -41,7 +41,7 @@ The locked limits in signoff/*.limits.toml are copies of the project's specifica
 |---|---|
 | cells/ | schematic netlists, one a cell |
 | char/ | the characteriser's description of the cells, corners and index points (library.toml) |
-| benches/ | ngspice benches that signoff runs over the corners (energy benches at tt only) |
+| benches/ | ngspice benches that signoff runs over the corners (energy benches at tt only, and the hold bench, a deck with the script that feeds it the Liberty hold entries, at tt and ss) |
 | src/ | rules header and its generator, kit layer numbers, geometry core with its GDS writer and reader, placer and its column order search, router, LEF writer and its antenna areas, cell recipes, characteriser (char), Liberty and Verilog writers (liberty) |
 | tools/ | Python tools: kit measurement and Metal2 length (KLayout), the output drive check and its Liberty reader |
 | signoff/ | configurations, locked limits, pending list |

@@ -22,12 +22,13 @@ char/library.toml holds one `[corner.NAME]` section for each corner, an `[index]
 | edges | the storing clock edges, rise or fall |
 | state | the stored node at the level of Q and its inverse, set by `.ic` |
 | pulsed | whether the cell forms a pulse at its storing edge |
+| restore | the precharged nodes of a pulsed cell, which must be back above 90% of VDD where a hold trial judges Q (optional) |
 | clock_slews | the clock axis of the delay and clock energy tables, whose last point is the CLK max_transition |
 | constraint_clock_slews, constraint_data_slews | the axes of the setup and hold tables |
 | width_clock_slews, period_clock_slews | the clock slews of the pulse width and least period searches |
 | loads, power_data_slews, constraint_load | the load axis, the data pin energy axis and the load of every search trial |
 
-The file is refused, naming the file and line, on an unread value, an unknown key or section, a missing key, a list that does not increase, a port that is neither driven nor tied, or a table clock slew past the end of the clock axis. The clock axis of a pulsed cell must end at 0.3 ns or later. fpchar characterises rising storing edges only, and refuses a cell with a falling one.
+The file is refused, naming the file and line, on an unread value, an unknown key or section, a missing key, a list that does not increase, a port that is neither driven nor tied, a restore key on a cell that is not pulsed, or a table clock slew past the end of the clock axis. The clock axis of a pulsed cell must end at 0.3 ns or later. fpchar characterises rising storing edges only, and refuses a cell with a falling one.
 
 ## Corners
 
@@ -64,26 +65,28 @@ A minimum pulse width shorter than the clock ramp is applied as a triangle whose
 
 A job is one table, or the delay and energy grid of one corner. Each job has its own deck and one ngspice process, which runs every trial of the job with `alterparam` and `reset`, one thread a process. As many jobs run at a time as the machine has cores (`-j`, JOBS in the Makefile). The results do not depend on the number of jobs, because each job runs its trials in a fixed order and the slow corner starts only when the typical one has finished. Search trials run with a largest time step of 10 ps. The error of that step is held under 1 ps by one comparison at a 1 ps step in tests/test_char.py. Delay points take 200 ps of step for each pF of load, from 10 ps up to at most 25 ps, because the output edges at large loads are slow. At ss, 25 ps against 10 ps moved the delays at 0.3 pF by 0.4 ps, their slew by 0.1 ps and the output energy by 0.03%, and at 0.12 pF with a 0.3 ns clock the delay by 0.6 ps and the slew by 0.1 ps.
 
-Every deck is valid at every index point. The time points of each source strictly increase at every clock and data slew up to 1.263 ns and at every value that a search can try, because a phase that would not hold both of its ramps is stretched, and the hold deck's second edge waits until the low phase has room for both clock ramps. A stretch is exactly zero at the slews where the ramps already fit, so those trials are unchanged. fpchar evaluates the sources of each trial with the trial's parameters before it runs it, and refuses the trial where a time point does not follow the one before. Without this, ngspice warns about non-increasing PWL time points and simulates another waveform than the deck describes, which happened to 43 hold trials at the 0.3 ns clock slew before the decks were changed. The unit test char.sources_increase evaluates every deck kind at every slew of the kit's index up to 1.263 ns and at 41 values across each search range, for a pulsed and a master-slave cell at tt and ss, and char.sources_catch_overlap shows that the hold deck as it was fails that check at 0.3 ns.
+Every deck is valid at every index point. The time points of each source strictly increase at every clock and data slew up to 1.263 ns and at every value that a search can try, because a phase that would not hold both of its ramps is stretched, and the hold deck's second edge waits until the first edge has been judged, which leaves the low phase room for both clock ramps. A stretch is exactly zero at the slews where the ramps already fit, so those trials are unchanged. fpchar evaluates the sources of each trial with the trial's parameters before it runs it, and refuses the trial where a time point does not follow the one before. Without this, ngspice warns about non-increasing PWL time points and simulates another waveform than the deck describes, which happened to 43 hold trials at the 0.3 ns clock slew before the decks were changed. The unit test char.sources_increase evaluates every deck kind at every slew of the kit's index up to 1.263 ns and at 41 values across each search range, for a pulsed and a master-slave cell at tt and ss, and char.sources_catch_overlap shows that the hold deck as it was fails that check at 0.3 ns.
 
 Each trial starts from the stored state that it needs, set by `.ic` on the cell's state node S and its inverse SB, with the clock at rest. The operating point then settles the pulse chain, node X and the floating nodes of the stack, so no clock edge is spent on setting the state. fpchar prints the runs, searches and CPU time of each job, and at the end the number of ngspice processes and runs, the CPU time of all ngspice processes and the elapsed time.
 
 ## Searches
 
-Setup, hold, pulse widths and the least period are found by a bracketed secant search of at most six trials (src/char/search.cpp). Each trial gives a figure that is at most zero where the trial passes, and passing must grow with the searched value. The first trial is at the middle of the start bracket and the second at the end to which it points, so a good start closes the bracket in two trials. The search then widens the bracket outwards, one trial at a time, until the lower end fails and the upper end passes. It then narrows the bracket with secant steps that carry the Illinois weight. It takes a bisection instead wherever two steps together did not halve the bracket, or where an end of the bracket lies 0.4 or more from zero. A failed capture reads +1 and a trial judged on the kept value about +-0.5, while a growing delay stays nearer zero, so such an end marks a step rather than a slope. It stops when the bracket is 4 ps wide or less, when six trials are spent, or, on a slope, when a trial's figure is within 0.005 of zero. On a slope the value written is the secant root of the last bracket. On a step it is the middle of a bracket of 4 ps or less, and the passing end of a wider one, so that a search cut short by its trial count errs on the safe side.
+Setup, hold, pulse widths and the least period are found by a bracketed secant search of at most six trials (src/char/search.cpp). Each trial gives a figure that is at most zero where the trial passes, and passing must grow with the searched value. The first trial is at the middle of the start bracket and the second at the end to which it points, so a good start closes the bracket in two trials. The search then widens the bracket outwards, one trial at a time, until the lower end fails and the upper end passes. It then narrows the bracket with secant steps that carry the Illinois weight. It takes a bisection instead wherever two steps together did not halve the bracket, or where an end of the bracket lies 0.4 or more from zero. A failed capture reads +1 and a trial judged on the kept value about +-0.5, while a growing delay stays nearer zero, so such an end marks a step rather than a slope. It stops when the bracket is 4 ps wide or less, when six trials are spent, or, on a slope, when a trial's figure is within 0.005 of zero. On a slope the value written is the secant root of the last bracket. On a step it is the middle of a bracket of 4 ps or less, and the passing end of a wider one, so that a search cut short by its trial count errs on the safe side. A hold search on a step writes the passing end however narrow the bracket, so that the cell keeps its value at every hold entry.
 
 Each search has a range. Setup runs from -1.0 to 0.9 ns and hold from -1.0 to 1.2 ns. Pulse widths run from 0.01 ns to 1.0 ns or the clock ramp plus 0.5 ns, whichever is longer, and the least period from 0.2 ns or 2.05 clock ramps to 2.5 ns or four clock ramps. The upper end of the width and period ranges is also the reference trial, so a wide pulse or long period reaches the rail at every clock slew. A search that passes at the least value of its range or fails at the greatest fails with that reason, also where it gets there on its last trial.
 
-Of the 88 searches of fp_cpsff_1 at tt and ss in `make all` on the commit "Pending: the wiring figure of the layout with less Metal2, and the Metal2 length that misses 5 um", which wrote the committed lib/ files again unchanged, 61 ended before their sixth trial, on a bracket of 4 ps or less or on a figure near zero, and 6 more on their sixth trial with a bracket of 4 ps or less. 5 ended on the trial count with a bracket of 4 to 10 ps and 16 with a wider one, up to 256 ps. Most of the wide ones lie at the sharpest clock slew, which is the first row of each table and starts from no row before it, at the slowest data slew, or at the first pulse width and period points. Most of them are slopes, where the secant root stays close: at tt, setup with D rising at a 0.0186 ns clock and 1.263 ns data slew is written as 561.0 ps after a bracket of 215 ps, and the CLK to Q delay of that trial crosses its 10% limit near 544 ps (the same deck run at 10 ps steps of the data offset).
+Of the 88 searches of fp_cpsff_1 at tt and ss in `make all` on the commit "Hold trial judges Q once the latch has settled", which wrote the committed lib/ files, 58 ended before their sixth trial, on a bracket of 4 ps or less or on a figure near zero, and 9 more on their sixth trial with a bracket of 4 ps or less. 5 ended on the trial count with a bracket of 4 to 10 ps and 16 with a wider one, up to 256 ps. Most of the wide ones lie at the sharpest clock slew, which is the first row of each table and starts from no row before it, at the slowest data slew, or at the first pulse width and period points. Most of them are slopes, where the secant root stays close: at tt, setup with D rising at a 0.0186 ns clock and 1.263 ns data slew is written as 561.0 ps after a bracket of 215 ps, and the CLK to Q delay of that trial crosses its 10% limit near 544 ps (the same deck run at 10 ps steps of the data offset).
 
 ## Setup and hold
 
 A setup trial starts with Q at the old value and D equal to it. D moves to the new value at the searched offset before the CLK edge, and the trial fails when Q does not hold the new value 0.8 ns after the edge, or when the CLK to Q delay has grown by more than 10% over its value with D settled 0.9 ns before the edge. Setup of a pulsed cell can be negative and is written as found.
 
-A hold trial holds two edges, and its figure is the worse of the two criteria:
+A hold trial holds two edges, and each edge is judged once its pulse and its data ramp are over and the latch has had time to settle. That point lies a settling time after the later of 0.8 ns plus half the clock ramp and the end of the data ramp (the offset plus half the ramp). The settling time is 0.6 ns times the corner's slowness, 0.6 ns at tt and 0.96 ns at ss. Where an edge is judged, the two state nodes must lie at least half the supply apart, and every node that the cell's restore key names (X of fp_cpsff_1) must be back above 90% of VDD. Otherwise the trial fails, because a latch that is still resolving can end either way, and a settling time that is too short can therefore only lengthen the hold, never let a flip through. The second edge comes after the first edge has been judged. The trial's figure is the worse of the two criteria:
 
-- At the first edge D differs from Q, so the edge changes Q, and D returns at the searched offset after the edge. The trial fails when the CLK to Q delay has grown by more than 10% over its value with D returning 1.2 ns after the edge, or when Q does not keep the new value.
-- At the second edge D equals Q, and D then moves at the same offset. The trial fails when Q leaves its rail by more than half the supply before the pulse has closed and node X has restored. This is the case where the delay rule alone has no delay to judge and would accept data that overwrites Q after the edge (Design review table, Cases from a second reading of the specification, case 1).
+- At the first edge D differs from Q, so the edge changes Q, and D returns at the searched offset after the edge. The trial fails when the CLK to Q delay has grown by more than 10% over its value with D returning 1.2 ns after the edge, or when Q does not hold the new value where the edge is judged.
+- At the second edge D equals Q, and D then moves at the same offset. The trial fails when Q leaves its rail by more than half the supply at any time from the edge until it is judged. This is the case where the delay rule alone has no delay to judge and would accept data that overwrites Q after the edge (Design review table, Cases from a second reading of the specification, case 1).
+
+A hold value is one at which the cell keeps its value, so a hold search that ends on a step writes the passing end of its last bracket (Searches).
 
 Hold of a pulsed cell is close to its pulse width, so it is large and positive. Hold of a master-slave or dual-edge cell lies near zero or below, so every hold search may reach down to -1.0 ns. A pulsed cell's first bracket is 0.25 to 0.4 ns and a master-slave cell's -0.05 to 0.05 ns. tests/test_fpchar.py characterises the hold of a transmission-gate master-slave stand-in (tests/cases/char/standin_ms.spice) whose data path is four inverters long, and finds it negative.
 
@@ -149,14 +152,15 @@ Both edges lie within 2.1% of the kit's, so the 1.2 limit leaves about 20% for t
 
 ## Checks against second simulations
 
-tests/test_char.py runs after the Liberty is written (`make cell-tests`, with tests/test_race.py) and compares the committed kinds of figure with simulations of its own. The results below are from its run on the committed lib/ files of the commit named under Output drive (`make cell-tests`, and tests/test_char.py again with `-o log_cli=true --log-cli-level=INFO` for the figures that it logs).
+tests/test_char.py runs after the Liberty is written (`make cell-tests`, with tests/test_race.py) and compares the committed kinds of figure with simulations of its own. The results below are from its run on the committed lib/ files of the commit "Hold trial judges Q once the latch has settled" (`make cell-tests`, and tests/test_char.py again with `-o log_cli=true --log-cli-level=INFO` for the figures that it logs).
 
 | figure | second simulation | result |
 |---|---|---|
 | ramp of a written deck | the 20% to 80% time of CLK and D, measured in ngspice | equal to the slew asked for, within 0.5% |
 | 10 ps step of a search trial | the same setup trial at a 1 ps step | 273.98 ps against 273.71 ps of CLK to Q |
-| setup, D rising, 0.3 ns data and 0.1 ns clock slew | an own deck swept at 2 ps steps around the value | 22.04 ps against a change at 23.04 ps |
-| hold, D rising, same point | the same | 254.25 ps against a change at 255.25 ps |
+| setup, D rising, 0.3 ns data and 0.1 ns clock slew | an own deck swept at 1 ps steps around the value | 22.04 ps against a change at 22.54 ps |
+| hold, D rising, same point | the same, with the edges of the hold deck at tt, the second edge watched 1.5 ns past its pulse and data ramp, and the latch settled at both judged points | 257.56 ps against a change at 253.06 ps, and the cell keeps its value at the listed hold |
+| every hold entry at tt and ss | the rows cpsff_1_hold_slow_d and cpsff_1_hold_kept (doc/fp_cpsff_1.md, Benches) | Q stays within 0.53% of VDD of its rail (signoff run of the same commit) |
 | CLK capacitance | the CLK pin share of benches/energy_cpsff_1.sp | 3.67 fJ a cycle (2.55 fF times VDD squared) against 4.05 fJ, within the 20% allowed |
 | min_period at tt | an own deck with alternating data at 0.1 ns clock slew | passes 3% above 370.9 ps and fails 3% below |
 
@@ -164,18 +168,18 @@ The energy bench reads about 10% more than the pin capacitance, because its sg13
 
 ## Cost
 
-`make all` with JOBS=4 on the commit named under Output drive wrote the committed lib/ files of the layout with less Metal2 again unchanged. It characterised fp_cpsff_1 at tt and ss with 531 ngspice trials in 22 processes, in 230.9 CPU-s of ngspice and 61 s. The same trials, run again by `make char` with JOBS=2 under `taskset -c 6,7` on that commit, took 224.6 CPU-s of ngspice and 114 s, and the Liberty written from their logs was the same. The plan's budget for this cell is 270 CPU-s, a ninth of 2,400 CPU-s. Runs of one set of trials on this machine have differed by up to 30% in CPU time (194.1 to 256.2 CPU-s for the 534 trials of the layout before, the latter with six jobs at a time), and CI prints the figures of its own run in the characterisation stage. The table is from the run under taskset.
+`make all` with JOBS=8 on the commit "Hold trial judges Q once the latch has settled" wrote the committed lib/ files. It characterised fp_cpsff_1 at tt and ss with 536 ngspice trials in 22 processes, in 171.1 CPU-s of ngspice and 37.5 s. The same trials, run again by fpchar with `-j 2` under `taskset -c 6,7` on that commit, took 177.5 CPU-s of ngspice and 90 s, and the Liberty written from their logs was the same. The plan's budget for this cell is 270 CPU-s, a ninth of 2,400 CPU-s. Runs of one set of trials on this machine have differed by up to 30% in CPU time (194.1 to 256.2 CPU-s for the 534 trials of an earlier layout, the latter with six jobs at a time), and CI prints the figures of its own run in the characterisation stage. The table is from the run under taskset.
 
 | job, both corners | runs | CPU-s |
 |---|---|---|
-| delay and output energy, 25 points | 50 | 33.9 |
-| hold, rise and fall | 197 | 85.4 |
-| setup, rise and fall | 161 | 45.7 |
-| minimum pulse width, high and low | 62 | 26.4 |
-| least period | 25 | 13.8 |
-| clock energy, data energy, leakage | 36 | 19.2 |
+| delay and output energy, 25 points | 50 | 21.5 |
+| hold, rise and fall | 202 | 80.5 |
+| setup, rise and fall | 161 | 34.2 |
+| minimum pulse width, high and low | 62 | 19.5 |
+| least period | 25 | 10.1 |
+| clock energy, data energy, leakage | 36 | 11.7 |
 
-The two hold criteria share one trial, so the pulsed hold rule costs a longer trial and no second search. The hold searches of both corners took 85 CPU-s. The design review estimated about 970 CPU-s for the rule over six pulsed cells at tt and ss, with separate trials for D equal to Q (Design review table, change A). Half the hold searches of that run (18 of 36) spend all six trials, because Q either keeps its value or flips, so the search cannot interpolate and bisects.
+The two hold criteria share one trial, so the pulsed hold rule costs a longer trial and no second search. Each hold trial runs until both of its edges have settled, and the hold searches of both corners took 80.5 CPU-s. The design review estimated about 970 CPU-s for the rule over six pulsed cells at tt and ss, with separate trials for D equal to Q (Design review table, change A). 21 of the 36 hold searches spend all six trials, because Q either keeps its value or flips, so the search cannot interpolate and bisects.
 
 ## Block clock slew
 

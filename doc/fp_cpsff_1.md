@@ -171,7 +171,7 @@ With D held high the cell draws 1.010 times its D-low energy, which the project'
 
 ### Timing against sg13g2_dfrbp_1
 
-The cell's Liberty is written by the project's characteriser on the extracted cell (doc/characterisation.md). The figures below are read from lib/tt_1p20V_27C and lib/ss_1p08V_125C as written again for the layout with less Metal2 (commit "Views written again for the layout with less Metal2; the views stage prints the Metal2 length"), which `make all` on the commit named above gives again unchanged, and the kit's from its typ_1p20V_25C and slow_1p08V_125C Liberty files. Delays are at a 0.05 ns clock slew and a 0.01 pF load, constraints at a 0.0186 ns data slew and a 0.05 ns clock slew, and pulse widths at a 0.05 ns clock slew. Where the index has no such point, the value is interpolated linearly between its neighbours (bilinearly for tables of two axes).
+The cell's Liberty is written by the project's characteriser on the extracted cell (doc/characterisation.md). The figures below are read from lib/tt_1p20V_27C and lib/ss_1p08V_125C as written by `make all` on the commit "Hold trial judges Q once the latch has settled", and the kit's from its typ_1p20V_25C and slow_1p08V_125C Liberty files. Delays are at a 0.05 ns clock slew and a 0.01 pF load, constraints at a 0.0186 ns data slew and a 0.05 ns clock slew, and pulse widths at a 0.05 ns clock slew. Where the index has no such point, the value is interpolated linearly between its neighbours (bilinearly for tables of two axes).
 
 | figure | fp_cpsff_1 tt | sg13g2_dfrbp_1 tt | fp_cpsff_1 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|
@@ -179,15 +179,15 @@ The cell's Liberty is written by the project's characteriser on the extracted ce
 | CLK to Q, Q falling (ns) | 0.248 | 0.208 | 0.392 | 0.321 |
 | setup, D rising (ns) | -0.050 | 0.108 | -0.072 | 0.182 |
 | setup, D falling (ns) | 0.013 | 0.107 | 0.030 | 0.172 |
-| hold, D rising (ns) | 0.316 | -0.053 | 0.569 | -0.088 |
-| hold, D falling (ns) | 0.258 | -0.025 | 0.443 | -0.037 |
+| hold, D rising (ns) | 0.314 | -0.053 | 0.574 | -0.088 |
+| hold, D falling (ns) | 0.258 | -0.025 | 0.450 | -0.037 |
 | minimum pulse width, CLK high (ns) | 0.134 | 0.159 | 0.193 | 0.219 |
 | minimum pulse width, CLK low (ns) | 0.195 | 0.177 | 0.327 | 0.255 |
 | min_period (ns) | 0.371 | none | 0.539 | none |
 | CLK capacitance (fF) | 2.55 | 2.80 | 2.48 | 2.61 |
 | D capacitance (fF) | 3.67 | 1.55 | 3.63 | 1.46 |
 
-The pulsed cell trades hold for setup: data may arrive up to 50 ps after the clock edge, but must stay until the pulse has closed, about 0.26 to 0.32 ns at tt. Two of these cells connected Q to D with no logic between them therefore race, and the block's hold repair must place delay in front of every pulsed endpoint. The D pin drives both XN1 and the inverter to DB, so its capacitance is more than twice the kit cell's. In the signoff run named above, signoff's arcs check passes every table of the cell at tt and ss within 5% or 2 ps of its own ngspice runs, and the cell works at each setup, hold and pulse width and is disturbed 30% short of it.
+The pulsed cell trades hold for setup: data may arrive up to 50 ps after the clock edge, but must stay until the pulse has closed and the latch has settled, about 0.26 to 0.31 ns at tt. Two of these cells connected Q to D with no logic between them therefore race, and the block's hold repair must place delay in front of every pulsed endpoint. The D pin drives both XN1 and the inverter to DB, so its capacitance is more than twice the kit cell's. In the signoff run named above, signoff's arcs check passes every table of the cell at tt and ss within 5% or 2 ps of its own ngspice runs, and the cell works at each setup, hold and pulse width and is disturbed 30% short of it.
 
 ### Race
 
@@ -209,13 +209,14 @@ Both benches step at most 20 ps with trtol=1. The decks of that run, run again w
 
 ## Planted faults
 
-All three faults are [[fault]] entries of signoff/finch_pulse.toml, and the faults check applies each patch to a copy of the project. For the first two it rebuilds the generator and the cell from scratch (`make fresh`), extracts the cell and runs the named row at tt, ss and sf. For the third it builds the Liberty writer from scratch and writes both libraries again from the characterisation logs (`make fresh-lib`). The results of all three are from the faults check of the signoff run named above (Results), and the figures behind them from the bench logs that it keeps for each fault.
+All four faults are [[fault]] entries of signoff/finch_pulse.toml, and the faults check applies each patch to a copy of the project. For the first two it rebuilds the generator and the cell from scratch (`make fresh`), extracts the cell and runs the named row at tt, ss and sf. For the last two it builds the Liberty writer from scratch and writes both libraries again from the characterisation logs (`make fresh-lib`), and hold_short then runs the hold bench at tt and ss on those libraries. The results of the first three are from the faults check of the signoff run named above (Results), and that of hold_short from the faults check of the signoff run of the commit "Hold trial judges Q once the latch has settled". The figures behind them are from the bench logs that the faults check keeps for each fault.
 
 | fault | patch | row | result |
 |---|---|---|---|
 | stage_removed | tests/faults/stage_removed.patch: XC3 and XC4 removed from the schematic, XC5 driven from CLKD2, and the recipe given the drawn column order less those two columns | cpsff_1_capture_margin | fails at all 12 points, from -105.6% (sf, -40 C, 20 ps) to -41.1% (ss, 125 C, 0.3 ns). The pulse at ss 125 C is 197 ps at 20 ps and 307 ps at 0.3 ns, against captures of 323 ps and 435 ps |
 | wide_p1 | tests/faults/wide_p1.patch: XP1 0.60 um wide in two fingers of 0.30 um | cpsff_1_x_discharge | fails at all 6 points. X settles at 19.1% to 36.7% of VDD (x_op_pct, highest at sf -40 C). Since the keeper bench checks that xdut captures (Benches), the row reads 19.1% to 25.2% at 125 C and at tt -40 C, and 100% at ss and sf -40 C, where xdut no longer captures the 1 |
 | ss_table_relabelled | tests/faults/ss_table_relabelled.patch: the Liberty writer states -40 C as the nominal temperature and operating condition of the ss library, whose tables are those of 125 C | liberty, ss/conditions | fails: "finch_pulse_ss_1p08V_125C.lib states temperature -40, and the corner has 125" |
+| hold_short | tests/faults/hold_short.patch: the Liberty writer writes every hold_rising entry 20 ps below the hold that the characteriser found | cpsff_1_hold_kept | fails at tt and ss, worst 101.94% of VDD at ss, where Q is on the wrong rail at entries of both tables |
 
 The stage-removal patch gives its recipe a fixed column order, because none of the six orders that the search found for the shorter chain routed. The widened P1 is drawn in two fingers for the same reason: a single 0.60 um finger left no searched order that routed.
 
@@ -277,3 +278,12 @@ The share is the hold of the receiver over its pulse width. Driven by sg13g2_dfr
 Each run is one transient and ends once every driver has moved and every receiver has closed its pulse, restored X above 90% of VDD and parted S and SB by half the supply (the node SETTLED), or else 2.5 ns after its last race edge, where the earlier bench read every run. Before the race every driver must hold 0, the keep receivers 0 and the flip receivers 1, and after it every driver 1. A driver that misses any of these, whose run ends before its answer, or that never both passed and failed, prints "failed". The runs stop on nodes rather than at times, so the stops add no breakpoints of their own and leave the time points alone. On the layout before the Metal2 cleanup the bench made 17 runs (two at tt -40 C and three at every other point), and its ngspice runs took 38 to 42 CPU-s in all, 4.7 to 8.3 CPU-s a point. Its first estimate was fitted to that layout. On the layout with less Metal2 it makes 23 runs (two at tt -40 C, three at tt and sf 125 C and five at the other three points), and `signoff sim signoff/finch_pulse.toml race_cpsff_1 --corner tt,ss,sf` on the commit "Race figures of the bench with set latch states on the layout with less Metal2" took 63.3 CPU-s with signoff's own share, over the 60 CPU-s a signoff run that the bench is held to. The earlier bench, which bisected nine steps with all six of its pairs and read each 2.5 ns after its edge, took 346 to 362 CPU-s on the same machine. The runs count themselves in the log ("race runs: 3").
 
 tests/test_race.py runs the bench on behavioural stand-ins (tests/cases/standin_race.spice), whose figure is the driver's rising CLK to Q less the longer of the two holds. It checks both orders of the rising and falling CLK to Q and of the two holds, figures just either side of zero, a change 10 ps inside each end of the range and 10 ps outside it, a stuck output, a run that ends before the race, a kit driver left at 0 before prep, and a receiver that never reads as settled, which must give the same figures 2.5 ns after its edge. On the extracted cell at tt 27 C it runs each driver 10 ps below and above its figure at fixed skews and requires the receivers to keep and lose their value.
+
+benches/hold_cpsff_1.sp, run by benches/hold_cpsff_1.py, tries the cell at every entry of the hold_rising tables of its own Liberty, the library under sign-off in build/lib. signoff runs it at tt and ss, the two corners with a Liberty, and the script runs the 18 entries of a corner as trials of one ngspice process. Each trial has the two edges of the characteriser's hold deck (doc/characterisation.md, Setup and hold), with D moving at the listed hold after each CLK edge and Q loaded with 0.01 pF, and judges each edge 3 ns after its pulse (0.8 ns plus half the clock ramp) or its data ramp, whichever ends later. At both judged points S and SB must lie at least half the supply apart towards the stored value, and X must be above 90% of VDD. The figure of an entry is the distance of Q from the value it must hold, in % of VDD: at the judged point of the first edge, which must have switched Q exactly once, and the greatest from the second edge to its judged point. An entry whose first edge did not switch Q or switched it back, or whose latch had not settled, reads 100.
+
+| figure | row | holds |
+|---|---|---|
+| slow_d_pct | cpsff_1_hold_slow_d | the entry with D rising at a 1.263 ns data slew and a 0.3 ns clock slew |
+| q_pct | cpsff_1_hold_kept | the worst of the 18 entries |
+
+Both rows are the project's own and bound the figure to 50% of VDD, the bound of the characteriser's kept value. The script fails, and the row reads as not measured, on a missing library, table or entry, a library whose axes, voltage or temperature differ from the characteriser's description, an ngspice error, a failed measure or a trial that did not finish. In the signoff run of the commit "Hold trial judges Q once the latch has settled", Q stayed within 0.53% of VDD of its rail at every entry (slow_d_pct 0.52% at ss, q_pct 0.53% at tt and 0.52% at ss), and the bench took 18.6 CPU-s a corner. tests/test_hold.py runs the script on a behavioural stand-in (tests/cases/hold/standin_hold.spice) and a small library (tests/cases/hold), with each settling test and the distance of Q just inside and just past its bound, and the worse edge and the worst entry taken in both orders.
