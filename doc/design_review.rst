@@ -214,6 +214,11 @@ The four fixes above add four rules for pulsed cells. A is a hold criterion on t
      - low
      - Add a test netlist in tests/cases with N2 narrowed until the falling margin is the lesser, beside one where the rising margin is.
      - test_pulse_bench_takes_the_later_event_and_the_lesser_margin runs the bench on a behavioural stand-in (tests/cases/standin_pulse.spice) with the falling margin the lesser in one case and the rising one in others. No transistor netlist with a slow falling capture is in tests/cases yet.
+   * - C
+     - The capture margin runs with Q unloaded, and the cell note claimed that signoff compares every Liberty table with ngspice.
+     - low
+     - State both where a reader looks.
+     - doc/fp_cpsff_1.md, Results, Timing against sg13g2_dfrbp_1, and Benches.
    * - D
      - Nothing holds the block's clock slew at a pulsed CLK pin to 0.3 ns. signoff's 0.15 ns clock slew limit belongs to its block checks, and this library's configuration runs only the routed DRC and LVS on the block. block/sta.tcl checks setup, hold and, with B, the period. On the unsized schematic at ff -40 C, X reached 7.5% of VDD 121 ps after the edge at a 0.3 ns slew, but stayed above it through the half period at 0.45 ns.
      - medium

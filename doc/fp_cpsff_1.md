@@ -125,7 +125,7 @@ P2 and N2 are 0.74 um. P2 must overcome XL2N, and N2 must overcome XL2P through 
 
 ## Results
 
-Every figure below is for the extracted cell, from `signoff run signoff/finch_pulse.toml` on the commit "Pending: the wiring figure of the layout with less Metal2, and the Metal2 length that misses 5 um", whose layout is the third column of the Layout table. The pulse widths, capture times, X levels and S disturbances are read from the run logs of the pulse and keeper benches in that run, which cover every temperature and clock slew that the specification rows name. `signoff sim signoff/finch_pulse.toml pulse_cpsff_1 keeper_cpsff_1 --corner CORNER` prints the same figures for one corner. t_rise and t_fall are measured from the CLK edge, and the margin is the lesser of the two margins.
+Every figure below is for the extracted cell with Q unloaded, from `signoff run signoff/finch_pulse.toml` on the commit "Pending: the wiring figure of the layout with less Metal2, and the Metal2 length that misses 5 um", whose layout is the third column of the Layout table. The pulse widths, capture times, X levels and S disturbances are read from the run logs of the pulse and keeper benches in that run, which cover every temperature and clock slew that the specification rows name. `signoff sim signoff/finch_pulse.toml pulse_cpsff_1 keeper_cpsff_1 --corner CORNER` prints the same figures for one corner. t_rise and t_fall are measured from the CLK edge, and the margin is the lesser of the two margins. With four sg13g2_inv_1 on Q the capture margin row fails at tt and sf, -40 C, 0.3 ns, because only the Q crossing moves (Benches).
 
 | corner | temp (C) | clk_slew | pw (ps) | t_rise (ps) | t_fall (ps) | margin (%) | S bump (% of VDD) |
 |---|---|---|---|---|---|---|---|
@@ -187,7 +187,7 @@ The cell's Liberty is written by the project's characteriser on the extracted ce
 | CLK capacitance (fF) | 2.55 | 2.80 | 2.48 | 2.61 |
 | D capacitance (fF) | 3.67 | 1.55 | 3.63 | 1.46 |
 
-The pulsed cell trades hold for setup: data may arrive up to 50 ps after the clock edge, but must stay until the pulse has closed and the latch has settled, about 0.26 to 0.31 ns at tt. Two of these cells connected Q to D with no logic between them therefore race, and the block's hold repair must place delay in front of every pulsed endpoint. The D pin drives both XN1 and the inverter to DB, so its capacitance is more than twice the kit cell's. In the signoff run named above, signoff's arcs check passes every table of the cell at tt and ss within 5% or 2 ps of its own ngspice runs, and the cell works at each setup, hold and pulse width and is disturbed 30% short of it.
+The pulsed cell trades hold for setup: data may arrive up to 50 ps after the clock edge, but must stay until the pulse has closed and the latch has settled, about 0.26 to 0.31 ns at tt. Two of these cells connected Q to D with no logic between them therefore race, and the block's hold repair must place delay in front of every pulsed endpoint. The D pin drives both XN1 and the inverter to DB, so its capacitance is more than twice the kit cell's. In the signoff run of the commit "Hold trial judges Q once the latch has settled", signoff's arcs check passes every delay and slew table of the cell at tt and ss within 5% or 2 ps of its own ngspice runs, and at one grid point the cell works at the setup, hold and pulse width and is disturbed 30% short of them. signoff does not compare the setup and hold tables with ngspice.
 
 ### Race
 
@@ -224,7 +224,7 @@ The chain is not uniform, because XC4P carries much of its delay, so the stage-r
 
 ## Benches
 
-benches/pulse_cpsff_1.sp clocks the cell at 250 MHz with the edges at 1, 5 and 9 ns. The first edge stores a 0, D rises 1.5 ns after it while CLK is still high, the edge at 5 ns captures the 1 and the edge at 9 ns captures the 0 again after D has fallen. The pulse width runs from CLK rising through 50% of VDD to CLKDB falling through 50%. A rising capture is complete when Q has crossed 50% of VDD and SB is below 10%, and a falling capture when S and Q have both crossed 50%. X is not part of the timing, because XN5 stops the discharge as soon as SB falls. Each watched node is held on its old side until the clock ramp starts and forced across half a period after the edge, so every crossing exists and a capture that never completes reads as late, with a large negative margin, instead of a failed measurement. The bench writes pulse_cpsff_1.dat (CLK, CLKDB, X, S, SB, Q) for the tests and has no default for clk_slew, because the specification rows always set it.
+benches/pulse_cpsff_1.sp clocks the cell at 250 MHz with the edges at 1, 5 and 9 ns. The first edge stores a 0, D rises 1.5 ns after it while CLK is still high, the edge at 5 ns captures the 1 and the edge at 9 ns captures the 0 again after D has fallen. The pulse width runs from CLK rising through 50% of VDD to CLKDB falling through 50%. A rising capture is complete when Q has crossed 50% of VDD and SB is below 10%, and a falling capture when S and Q have both crossed 50%. X is not part of the timing, because XN5 stops the discharge as soon as SB falls. Each watched node is held on its old side until the clock ramp starts and forced across half a period after the edge, so every crossing exists and a capture that never completes reads as late, with a large negative margin, instead of a failed measurement. The bench writes pulse_cpsff_1.dat (CLK, CLKDB, X, S, SB, Q) for the tests and has no default for clk_slew, because the specification rows always set it. Q is left unloaded, so a capture ends when the output inverter XO has switched Q with no load behind it. With four sg13g2_inv_1 on Q the capture margin row fails at tt and sf, -40 C, 0.3 ns, because only the Q crossing moves, while the latch, which XO isolates from Q, still captures. This was seen in `signoff sim` of the bench with the four inverters added, on a copy of the commit "Hold trial judges Q once the latch has settled".
 
 A margin is computed only where the sequence ran as intended, and it reads -100% otherwise. valid_rise and valid_fall are 1 where every condition below holds for the edge at 5 ns and at 9 ns respectively:
 
