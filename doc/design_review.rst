@@ -173,7 +173,7 @@ The four fixes above add four rules for pulsed cells. A is a hold criterion on t
      - The D equal to Q trials add 108 hold trials for each pulsed cell and corner (rise and fall, 3 by 3 points, six trials each). The window to X restore also adds up to about 0.2 CPU-s to every hold trial, because a run at ss 125 C cost about 0.1 CPU-s a simulated ns. For six pulsed cells at tt and ss this comes to about 970 CPU-s, 40% more than the 2,400 CPU-s of the characterisation stage, and the stage budgets of CI already add up to 60 minutes.
      - high
      - Judge both criteria in the same trial. End each trial when X has restored, not after a fixed 2 ns. Start each D equal to Q search from the D unequal to Q value so that it takes two trials where it is not the worst. Count these trials in the budget that is measured on fp_cpsff_1.
-     - The characteriser judges both criteria in one hold trial and writes the worse (doc/characterisation.md, Setup and hold). Each edge is judged a settling time after its pulse and data ramp, and the trial fails unless S and SB lie half the supply apart and X is back above 90% of VDD there (char.hold_judged_after_settling). The unit test char.hold_worse_criterion takes the worse criterion in both orders, tests/test_char.py compares one hold value with a direct sweep of the D offset, and the rows cpsff_1_hold_slow_d and cpsff_1_hold_kept try every hold entry at tt and ss, watched 3 ns past its pulse and data ramp. The hold searches of fp_cpsff_1 cost 80.5 CPU-s at both corners (doc/characterisation.md, Cost).
+     - The characteriser judges both criteria in one hold trial and writes the worse (doc/characterisation.md, Setup and hold). Each edge is judged a settling time after its pulse and data ramp, and the trial fails unless S and SB lie half the supply apart and X is back above 90% of VDD there (char.hold_judged_after_settling). The unit test char.hold_worse_criterion takes the worse criterion in both orders, tests/test_char.py compares one hold value with a direct sweep of the D offset, and the rows cpsff_1_hold_slow_d and cpsff_1_hold_kept try every hold entry at tt and ss, watched 3 ns past its pulse and data ramp. The hold searches of fp_cpsff_1 cost 66.0 CPU-s at both corners (doc/characterisation.md, Cost).
    * - A
      - Six ss hold entries let the cell store the wrong value, because the trial judged Q before the latch had settled.
      - high

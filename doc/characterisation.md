@@ -75,7 +75,7 @@ Setup, hold, pulse widths and the least period are found by a bracketed secant s
 
 Each search has a range. Setup runs from -1.0 to 0.9 ns and hold from -1.0 to 1.2 ns. Pulse widths run from 0.01 ns to 1.0 ns or the clock ramp plus 0.5 ns, whichever is longer, and the least period from 0.2 ns or 2.05 clock ramps to 2.5 ns or four clock ramps. The upper end of the width and period ranges is also the reference trial, so a wide pulse or long period reaches the rail at every clock slew. A search that passes at the least value of its range or fails at the greatest fails with that reason, also where it gets there on its last trial.
 
-Of the 88 searches of fp_cpsff_1 at tt and ss in `make all` on the commit "Hold trial judges Q once the latch has settled", which wrote the committed lib/ files, 58 ended before their sixth trial, on a bracket of 4 ps or less or on a figure near zero, and 9 more on their sixth trial with a bracket of 4 ps or less. 5 ended on the trial count with a bracket of 4 to 10 ps and 16 with a wider one, up to 256 ps. Most of the wide ones lie at the sharpest clock slew, which is the first row of each table and starts from no row before it, at the slowest data slew, or at the first pulse width and period points. Most of them are slopes, where the secant root stays close: at tt, setup with D rising at a 0.0186 ns clock and 1.263 ns data slew is written as 561.0 ps after a bracket of 215 ps, and the CLK to Q delay of that trial crosses its 10% limit near 544 ps (the same deck run at 10 ps steps of the data offset).
+Of the 88 searches of fp_cpsff_1 at tt and ss in the characterisation stage of `.ci/run` on a clean clone of the commit "Hold trial judges Q once the latch has settled", which wrote the committed lib/ files again unchanged, 58 ended before their sixth trial, on a bracket of 4 ps or less or on a figure near zero, and 9 more on their sixth trial with a bracket of 4 ps or less. 5 ended on the trial count with a bracket of 4 to 10 ps and 16 with a wider one, up to 256 ps. Most of the wide ones lie at the sharpest clock slew, which is the first row of each table and starts from no row before it, at the slowest data slew, or at the first pulse width and period points. Most of them are slopes, where the secant root stays close: at tt, setup with D rising at a 0.0186 ns clock and 1.263 ns data slew is written as 561.0 ps after a bracket of 215 ps, and the CLK to Q delay of that trial crosses its 10% limit near 544 ps (the same deck run at 10 ps steps of the data offset).
 
 ## Setup and hold
 
@@ -168,18 +168,18 @@ The energy bench reads about 10% more than the pin capacitance, because its sg13
 
 ## Cost
 
-`make all` with JOBS=8 on the commit "Hold trial judges Q once the latch has settled" wrote the committed lib/ files. It characterised fp_cpsff_1 at tt and ss with 536 ngspice trials in 22 processes, in 171.1 CPU-s of ngspice and 37.5 s. The same trials, run again by fpchar with `-j 2` under `taskset -c 6,7` on that commit, took 177.5 CPU-s of ngspice and 90 s, and the Liberty written from their logs was the same. The plan's budget for this cell is 270 CPU-s, a ninth of 2,400 CPU-s. Runs of one set of trials on this machine have differed by up to 30% in CPU time (194.1 to 256.2 CPU-s for the 534 trials of an earlier layout, the latter with six jobs at a time), and CI prints the figures of its own run in the characterisation stage. The table is from the run under taskset.
+The characterisation stage of `.ci/run` on a clean clone of the commit "Hold trial judges Q once the latch has settled", under `taskset -c 0,1`, characterised fp_cpsff_1 at tt and ss with 536 ngspice trials in 22 processes, in 148.7 CPU-s of ngspice and 75 s, and wrote the committed lib/ files again unchanged. The same trials, run again by the fpchar of that clone with `-j 2` under `taskset -c 6,7`, took 153.7 CPU-s of ngspice and 78 s, and the Liberty written from their logs was the same. The plan's budget for this cell is 270 CPU-s, a ninth of 2,400 CPU-s. Runs of one set of trials on this machine have differed by up to 30% in CPU time (194.1 to 256.2 CPU-s for the 534 trials of an earlier layout, the latter with six jobs at a time), and CI prints the figures of its own run in the characterisation stage. The table is from the run under taskset.
 
 | job, both corners | runs | CPU-s |
 |---|---|---|
-| delay and output energy, 25 points | 50 | 21.5 |
-| hold, rise and fall | 202 | 80.5 |
-| setup, rise and fall | 161 | 34.2 |
-| minimum pulse width, high and low | 62 | 19.5 |
-| least period | 25 | 10.1 |
-| clock energy, data energy, leakage | 36 | 11.7 |
+| delay and output energy, 25 points | 50 | 18.9 |
+| hold, rise and fall | 202 | 66.0 |
+| setup, rise and fall | 161 | 29.8 |
+| minimum pulse width, high and low | 62 | 18.5 |
+| least period | 25 | 8.4 |
+| clock energy, data energy, leakage | 36 | 12.0 |
 
-The two hold criteria share one trial, so the pulsed hold rule costs a longer trial and no second search. Each hold trial runs until both of its edges have settled, and the hold searches of both corners took 80.5 CPU-s. The design review estimated about 970 CPU-s for the rule over six pulsed cells at tt and ss, with separate trials for D equal to Q (Design review table, change A). 21 of the 36 hold searches spend all six trials, because Q either keeps its value or flips, so the search cannot interpolate and bisects.
+The two hold criteria share one trial, so the pulsed hold rule costs a longer trial and no second search. Each hold trial runs until both of its edges have settled, and the hold searches of both corners took 66.0 CPU-s. The design review estimated about 970 CPU-s for the rule over six pulsed cells at tt and ss, with separate trials for D equal to Q (Design review table, change A). 21 of the 36 hold searches spend all six trials, because Q either keeps its value or flips, so the search cannot interpolate and bisects.
 
 ## Block clock slew
 

@@ -171,7 +171,7 @@ With D held high the cell draws 1.010 times its D-low energy, which the project'
 
 ### Timing against sg13g2_dfrbp_1
 
-The cell's Liberty is written by the project's characteriser on the extracted cell (doc/characterisation.md). The figures below are read from lib/tt_1p20V_27C and lib/ss_1p08V_125C as written by `make all` on the commit "Hold trial judges Q once the latch has settled", and the kit's from its typ_1p20V_25C and slow_1p08V_125C Liberty files. Delays are at a 0.05 ns clock slew and a 0.01 pF load, constraints at a 0.0186 ns data slew and a 0.05 ns clock slew, and pulse widths at a 0.05 ns clock slew. Where the index has no such point, the value is interpolated linearly between its neighbours (bilinearly for tables of two axes).
+The cell's Liberty is written by the project's characteriser on the extracted cell (doc/characterisation.md). The figures below are read from lib/tt_1p20V_27C and lib/ss_1p08V_125C as written by the commit "Hold trial judges Q once the latch has settled", and the kit's from its typ_1p20V_25C and slow_1p08V_125C Liberty files. Delays are at a 0.05 ns clock slew and a 0.01 pF load, constraints at a 0.0186 ns data slew and a 0.05 ns clock slew, and pulse widths at a 0.05 ns clock slew. Where the index has no such point, the value is interpolated linearly between its neighbours (bilinearly for tables of two axes).
 
 | figure | fp_cpsff_1 tt | sg13g2_dfrbp_1 tt | fp_cpsff_1 ss | sg13g2_dfrbp_1 ss |
 |---|---|---|---|---|
@@ -286,4 +286,4 @@ benches/hold_cpsff_1.sp, run by benches/hold_cpsff_1.py, tries the cell at every
 | slow_d_pct | cpsff_1_hold_slow_d | the entry with D rising at a 1.263 ns data slew and a 0.3 ns clock slew |
 | q_pct | cpsff_1_hold_kept | the worst of the 18 entries |
 
-Both rows are the project's own and bound the figure to 50% of VDD, the bound of the characteriser's kept value. The script fails, and the row reads as not measured, on a missing library, table or entry, a library whose axes, voltage or temperature differ from the characteriser's description, an ngspice error, a failed measure or a trial that did not finish. In the signoff run of the commit "Hold trial judges Q once the latch has settled", Q stayed within 0.53% of VDD of its rail at every entry (slow_d_pct 0.52% at ss, q_pct 0.53% at tt and 0.52% at ss), and the bench took 18.6 CPU-s a corner. tests/test_hold.py runs the script on a behavioural stand-in (tests/cases/hold/standin_hold.spice) and a small library (tests/cases/hold), with each settling test and the distance of Q just inside and just past its bound, and the worse edge and the worst entry taken in both orders.
+Both rows are the project's own and bound the figure to 50% of VDD, the bound of the characteriser's kept value. The script fails, and the row reads as not measured, on a missing library, table or entry, a library whose axes, voltage or temperature differ from the characteriser's description, an ngspice error, a failed measure or a trial that did not finish. In the signoff run of the commit "Hold trial judges Q once the latch has settled", Q stayed within 0.53% of VDD of its rail at every entry (slow_d_pct 0.52% at ss, q_pct 0.53% at tt and 0.52% at ss), and the bench took 15.0 CPU-s at tt and 17.8 CPU-s at ss. These figures are from the signoff stage of `.ci/run` on a clean clone of that commit under `taskset -c 0,1`. tests/test_hold.py runs the script on a behavioural stand-in (tests/cases/hold/standin_hold.spice) and a small library (tests/cases/hold), with each settling test and the distance of Q just inside and just past its bound, and the worse edge and the worst entry taken in both orders.
